@@ -1,0 +1,1 @@
+"""ARKOS measurement code: reads ngspice results and prints bench figures."""

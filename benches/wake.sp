@@ -1,0 +1,60 @@
+* ARKOS wake from power-down: ready time and boost capacitor charge on all eight channels
+
+.include ../spice/channel.spice
+.include ../spice/arkos.spice
+.include lib/fixture.spice
+.include lib/sequencer_cosim.spice
+.include lib/whole_macro.spice
+.param vddh=5.0
+
+* supplies
+vvdd vdd 0 {vdd}
+vvddh vddh 0 {vddh}
+
+* clock and reset; pd released at 200 ns
+vclk clk 0 pulse(0 {vdd} 0 0.5n 0.5n 9.5n 20n)
+vrst rst_n 0 pwl(0 0 100n 0 100.5n {vdd})
+vpd pd 0 pwl(0 {vdd} 200n {vdd} 200.5n 0)
+vsel0 sel_0 0 0
+vsel1 sel_1 0 0
+vsel2 sel_2 0 0
+vreq tx_req 0 0
+vpulse pulse_source 0 0
+
+* no echoes
+vecho_0 echo_0 0 0
+vecho_1 echo_1 0 0
+vecho_2 echo_2 0 0
+vecho_3 echo_3 0 0
+vecho_4 echo_4 0 0
+vecho_5 echo_5 0 0
+vecho_6 echo_6 0 0
+vecho_7 echo_7 0 0
+
+.control
+save v(ready) v(vddh) v(xdut.xchannel_0.xswitch.top) v(xdut.xchannel_0.xswitch.bot) v(xdut.xchannel_1.xswitch.top) v(xdut.xchannel_1.xswitch.bot) v(xdut.xchannel_2.xswitch.top) v(xdut.xchannel_2.xswitch.bot) v(xdut.xchannel_3.xswitch.top) v(xdut.xchannel_3.xswitch.bot) v(xdut.xchannel_4.xswitch.top) v(xdut.xchannel_4.xswitch.bot) v(xdut.xchannel_5.xswitch.top) v(xdut.xchannel_5.xswitch.bot) v(xdut.xchannel_6.xswitch.top) v(xdut.xchannel_6.xswitch.bot) v(xdut.xchannel_7.xswitch.top) v(xdut.xchannel_7.xswitch.bot)
+tran 0.1n 1.4u 0 1n
+meas tran ready_time when v(ready)=0.9 rise=1
+let ready_ns = (ready_time - 200.25n) * 1e9
+meas tran supply find v(vddh) at=ready_time
+let charge_0 = v(xdut.xchannel_0.xswitch.top) - v(xdut.xchannel_0.xswitch.bot)
+meas tran cap_0 find charge_0 at=ready_time
+let charge_1 = v(xdut.xchannel_1.xswitch.top) - v(xdut.xchannel_1.xswitch.bot)
+meas tran cap_1 find charge_1 at=ready_time
+let charge_2 = v(xdut.xchannel_2.xswitch.top) - v(xdut.xchannel_2.xswitch.bot)
+meas tran cap_2 find charge_2 at=ready_time
+let charge_3 = v(xdut.xchannel_3.xswitch.top) - v(xdut.xchannel_3.xswitch.bot)
+meas tran cap_3 find charge_3 at=ready_time
+let charge_4 = v(xdut.xchannel_4.xswitch.top) - v(xdut.xchannel_4.xswitch.bot)
+meas tran cap_4 find charge_4 at=ready_time
+let charge_5 = v(xdut.xchannel_5.xswitch.top) - v(xdut.xchannel_5.xswitch.bot)
+meas tran cap_5 find charge_5 at=ready_time
+let charge_6 = v(xdut.xchannel_6.xswitch.top) - v(xdut.xchannel_6.xswitch.bot)
+meas tran cap_6 find charge_6 at=ready_time
+let charge_7 = v(xdut.xchannel_7.xswitch.top) - v(xdut.xchannel_7.xswitch.bot)
+meas tran cap_7 find charge_7 at=ready_time
+let lowest = min(min(min(min(min(min(min(cap_0, cap_1), cap_2), cap_3), cap_4), cap_5), cap_6), cap_7)
+let cap_error_pct = 100 * (supply - lowest) / supply
+print ready_ns cap_error_pct lowest
+.endc
+.end

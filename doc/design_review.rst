@@ -1,0 +1,102 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who saw only the requirements and the plan.
+Each row below is a case that breaks the plan, with its fix and the run that shows the fix.
+Rows R14 to R16 come from a second reading of the plan, and R17 is a change we made to the plan while building it.
+The status of each run is in the README's results table and in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 32 15
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - At 5.5 V on vddh (ff_hot, fs_cold) a gate tied to a rail sits exactly at 5.5 V, so a few mV of coupling from txbus or an element through an off switch lifts it over the limit.
+     - high
+     - Ideal supplies at the macro pins with decoupling inside the macro. Every 5 V gate that txbus or an element can couple into keeps 0.2 V of headroom (the charge-path PMOS gate is pulled down to one diode above vss). The bench names the five most stressed devices.
+     - ``pulse`` at ff_hot and fs_cold
+   * - R2
+     - A boost ratio near 0.98 holds 5.39 V on the switch at 5.5 V, and on the falling edge the element lags txbus by about 0.15 V, which gives 5.54 V gate to txbus.
+     - high
+     - Boost ratio between 0.89 and 0.93, so the static Vgs stays at or under 5.1 V and under 5.3 V with the lag.
+     - ``pulse`` at ff_hot and fs_cold
+   * - R3
+     - A forward-diode gate clamp drops about 0.2 V per junction at 10 nA and 125 C but 0.75 to 0.9 V at -40 C. A clamp that holds under 5.5 V cold drains the boost capacitor in about 100 ns hot.
+     - medium
+     - The clamp is sized for 50 nA or less at 125 C, and its knee is recorded. The boost ratio bounds Vgs, not the clamp.
+     - ``droop`` at ss_hot and ff_hot
+   * - R4
+     - The element comes back from transmit at 0 V and is tied to rx at 0.9 V, so charge sharing pulls rx down by 0.25 to 0.34 V on the early echoes. Switching rx and hold on one edge can also short rx to vss.
+     - high
+     - Idle elements and the leg's middle node are held at vbias (vdd/2, parked at vss in power-down). The element is recharged to vbias before the leg closes, and hold and rx change on separate clocks. The disturbance is measured until 200 ns after the return to receive.
+     - ``pulse`` at every corner, ``function`` across the channel change
+   * - R5
+     - In release, and for one clock at transmit entry, the element touches only off devices while its motional branch rings at about 50 uA, so it swings by about 0.4 V and forward-biases the pad diode.
+     - low
+     - iso falls on the edge where boost rises, and the discharge device holds the element at vss in release.
+     - ``pulse``, element voltage through release
+   * - R6
+     - pd, reset or the time-out can release the switch while txbus is at 4.5 V. The element stays near 4 V, and when iso closes the 1.8 V devices see 2 to 4 V.
+     - high
+     - A discharge device from the leg input to vss, on in release and power-down. iso closes two clocks after boost falls, once the element is discharged. Reset goes straight to the release levels.
+     - ``abort_pd``, ``abort_reset`` and ``abort_timeout`` at ff_hot and ss_hot (1.8 V devices under 1.98 V), and the sequencer bench check that iso rises two clocks or more after boost falls
+   * - R7
+     - The power-down row counts the logic, but a d_cosim model draws no current. About 60 flops leak about 1 uA at 100 C and a free-running 50 MHz clock adds about 12 uA.
+     - high
+     - The sequencer gates its own clock in power-down, and ``power_down`` simulates the synthesised sequencer as kit standard cells. Budget 2.5 uA analog and 2 uA logic.
+     - ``power_down`` at ss_hot and ff_hot
+   * - R8
+     - With vddh up and vdd at 0 V both level shifter inputs sit at 0 V and the latch settles by mismatch, so pre and boost can both come up high. Fixed bridge levels also drove 1.8 V at the 1.62 V corners.
+     - medium
+     - Level shifters are skewed to power up low on vddh alone. Every 1.8 V control enters through a transistor inverter on vdd, and the bridges' high level follows vdd.
+     - ``powerup`` in both rail orders at fs_cold and ff_hot, every switch gate under 0.5 V
+   * - R9
+     - A model compared at the levels it was fitted on scores 0% and can never fail.
+     - low
+     - Fit at 0, 1.5, 3 and 4.5 V and compare with fresh transistor runs at 0.75, 2.25 and 3.75 V.
+     - ``model`` at every corner (not built yet)
+   * - R10
+     - The bandwidth budget put all capacitance on rx. The pad node, the leg's middle node and the T-switch middle node add about 0.13 ns, and the lvt T-switch needs 40 um or more at 1.62 V and -40 C, so the row fails above about 68 um per device.
+     - medium
+     - An Elmore budget of 0.95 ns summed over every node at ss_cold and fs_cold, with the T-switch width stated.
+     - ``rx_bandwidth`` at ss_cold and fs_cold
+   * - R11
+     - About 60 runs plus fault reruns at 3 minutes each need 240 to 315 core-minutes, more than 8 cores give in 30 minutes.
+     - medium
+     - Whole-macro decks within 60 s and block decks within 20 s, and each planted fault reruns only its own row.
+     - the timed whole sign-off run in the README
+   * - R12
+     - In the kit's combined models sf is NMOS fast and PMOS slow, so an sf_cold corner is not the level shifter's worst case.
+     - low
+     - The fifth corner is fs_cold (1.62 V, 5.5 V, -40 C).
+     - level shifter delay and ``rx_bandwidth`` at fs_cold and ss_cold
+   * - R13
+     - At ss_hot with 4.5 V of body bias the switch needs about 3 kohm um, so a 200 um switch is twice the width needed, loads txbus and the element, and raises the boost ratio.
+     - low
+     - 40 ohm budget at ss_hot, switch width from ``ron``, then the boost capacitor from the real gate node.
+     - ``ron`` at ss_hot
+   * - R14
+     - The power-down row is judged on a synthesised netlist without the clock tree or wiring, and one clock buffer with its wire switches about 60 fF, or 6 uA at 50 MHz and 1.98 V.
+     - high
+     - The clock gate sits at the sequencer's clock input ahead of every flop, so only the pd synchroniser and the gate see the free-running clock. The routed netlist with wire capacitance is not built yet, so this row stays open.
+     - ``power_down`` at ss_hot and ff_hot on the synthesised netlist; the routed netlist is on the pending list
+   * - R15
+     - The 38 ns pulse is half a period of the element, so both edges add and the motional branch rings at about 50 uA with a 0.86 us time constant. Closing the leg four clocks after release lets about 40 uA into about 2.4 kohm, which alone moves rx by about 100 mV.
+     - high
+     - The leg stays on hold for RING_CLOCKS clocks (50, or 1 us) after the element is recharged, so the ring has fallen to about a third before rx is connected.
+     - ``pulse`` at every corner (``rx_move_mv``)
+   * - R16
+     - The droop bench left txbus at 0 V, where the charge-path PMOS and its well leak into the boosted node and hide the loss. At 4.5 V the node is near 9.6 V and the same paths leak out.
+     - medium
+     - ``droop`` holds txbus at 0 V for one 10 us phase and at 4.5 V for another, and reports the larger fall.
+     - ``droop`` at ss_hot and ff_hot
+   * - R17
+     - With vbias parked by the pd pin itself, a pd that rises during a transmit parks vbias before the sequencer has released the switch.
+     - low
+     - The sequencer drives the bias divider's pd through its own ``bias_pd`` output, which follows its power-down state.
+     - ``abort_pd``
