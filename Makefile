@@ -6,7 +6,7 @@ PYTHON ?= python3
 CELLS := tx_switch level_shifter rx_leg element_pad tx_pad rail_clamp bias_divider
 BUILD := build
 
-.PHONY: all xschem rtl synth benches test clean
+.PHONY: all xschem rtl synth benches test corners clean
 
 all: xschem rtl synth benches
 
@@ -44,6 +44,11 @@ $(BUILD)/benches/transmit_saves.spice: benches/lib/whole_macro.spice spice/arkos
 
 test: all
 	$(PYTHON) -m pytest -q tests
+
+# Benches whose rows name fewer corners, run at all five (outside CI, about an hour on 8 cores)
+FEWER_CORNERS := droop idle power_down powerup abort_pd abort_reset abort_timeout
+corners: all
+	signoff sim signoff/arkos.toml $(FEWER_CORNERS) --corner tt,ss_hot,ss_cold,ff_hot,fs_cold | tee $(BUILD)/corners.log
 
 clean:
 	rm -rf $(BUILD)

@@ -11,10 +11,10 @@
 vvdd vdd 0 {vdd}
 vvddh vddh 0 {vddh}
 
-* clock and reset; pd released at 200 ns
+* clock and reset; pd released at 80 ns
 vclk clk 0 pulse(0 {vdd} 0 0.5n 0.5n 9.5n 20n)
-vrst rst_n 0 pwl(0 0 100n 0 100.5n {vdd})
-vpd pd 0 pwl(0 {vdd} 200n {vdd} 200.5n 0)
+vrst rst_n 0 pwl(0 0 40n 0 40.5n {vdd})
+vpd pd 0 pwl(0 {vdd} 80n {vdd} 80.5n 0)
 vsel0 sel_0 0 0
 vsel1 sel_1 0 0
 vsel2 sel_2 0 0
@@ -33,9 +33,9 @@ vecho_7 echo_7 0 0
 
 .control
 save v(ready) v(vddh) v(xdut.xchannel_0.xswitch.top) v(xdut.xchannel_0.xswitch.bot) v(xdut.xchannel_1.xswitch.top) v(xdut.xchannel_1.xswitch.bot) v(xdut.xchannel_2.xswitch.top) v(xdut.xchannel_2.xswitch.bot) v(xdut.xchannel_3.xswitch.top) v(xdut.xchannel_3.xswitch.bot) v(xdut.xchannel_4.xswitch.top) v(xdut.xchannel_4.xswitch.bot) v(xdut.xchannel_5.xswitch.top) v(xdut.xchannel_5.xswitch.bot) v(xdut.xchannel_6.xswitch.top) v(xdut.xchannel_6.xswitch.bot) v(xdut.xchannel_7.xswitch.top) v(xdut.xchannel_7.xswitch.bot)
-tran 0.1n 1.4u 0 1n
+tran 0.1n 1.1u 0 1n
 meas tran ready_time when v(ready)=0.9 rise=1
-let ready_ns = (ready_time - 200.25n) * 1e9
+let ready_ns = (ready_time - 80.25n) * 1e9
 meas tran supply find v(vddh) at=ready_time
 let charge_0 = v(xdut.xchannel_0.xswitch.top) - v(xdut.xchannel_0.xswitch.bot)
 meas tran cap_0 find charge_0 at=ready_time

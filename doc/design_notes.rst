@@ -12,7 +12,11 @@ Charge-path PMOS fought the boost
 
 Charge-path gate kicked below vss
    When pre fell, the pull-down kicked a floating gate node to -0.67 V, which put 6.2 V on the charge-path PMOS. With the diode above the pull-down instead, a node sat at -0.33 V at -40 C and ngspice stalled.
-   The pull-down now sits on the gate node with two diode-connected devices below it, and a small PMOS on pre_b lifts the node outside precharge.
+   The pull-down now sits on the gate node, and a small NMOS on pre_b lifts the node outside precharge.
+
+Charge-path gate decayed slowly through its diodes
+   The next version pulled the charge-path gate down through two long diode-connected devices to one diode above vss. Coming out of power-down the node started high and decayed through the diodes at near zero current, so after 1 us it still sat at 1.6 V, and in the whole macro it rang at about 400 MHz in ngspice, which doubled the time points of the tt and ff_hot runs.
+   The pull-down now goes to vdd, which gives the charge-path PMOS at least 2.5 V of gate drive and 3.5 V of headroom under the 5.5 V limit, and settles at once.
 
 Bottom plate floated during charge sharing
    While the boost capacitor charged the gate, the bottom plate floated to -0.5 V and the bottom pull-down saw 5.99 V gate-source.
@@ -30,20 +34,48 @@ Junction gate clamp did not converge
    A stack of p+/n-well diodes needs about 25 junctions for 50 nA at 125 C with the kit's recombination current, and the stack did not converge.
    The clamp is seven diode-connected PMOS in their own wells and one diode-connected NMOS. Its knee is 8.0 V at ff_hot and 10.7 V at ss and -40 C, so cold it conducts only above the 10.5 V limit.
 
-Level shifter latch overshoot
-   The latch nodes went 0.24 V below and 0.11 V above the rails when one pull-down released before the other took over.
-   The second pull-down is driven from a buffered copy of the input, and both pull-down gates rise fast and fall slowly.
+Level shifter overshoot past the rails
+   The first shifter's 1.8 V input inverters overshot vdd by 10 to 15 mV with a 0.5 ns input edge, and a long-channel buffer let in_buf fall to -0.18 V, so at ff_hot a 1.8 V device saw 2.13 V in a transmit. Its output inverters' gate-drain feedthrough moved the outputs 9 to 17 mV past a rail, which put 5 V devices over 5.5 V gate-source at vddh 5.5 V.
+   The input inverters are now 5 V devices on vdd, the latch nodes reach the pull-downs through diode-connected PMOS so that they stay 0.86 V above vss, the pull-downs switch at their sources, and each output is first moved off its rail by a source follower before the holding device lets go. The cell's own edges now stay within 0.4 mV of the rails.
+
+Level shifter cascodes and keeper
+   PMOS cascodes with their gate on vdd held the latch nodes near 3.5 V through body effect and slowed the shifter to 8 to 12 ns, and a strong keeper blocked the flip at fs_cold.
+   Diode-connected PMOS with their well on vddh replaced the cascodes, and the keeper is long (L 8) so that it only sets the power-up state.
 
 Receive leg and pads
 --------------------
 
 1.8 V pass gates do not conduct cold
    With 0.9 V on the switch, 1.62 V on the gate and the body at vss, a 50 um nfet_01v8_lvt measured 2.9 kohm at ss_cold (threshold 0.81 V against 0.72 V of drive) and a 50 um pfet_01v8 45 kohm.
-   See the receive leg in the datasheet for the T-switch that replaced them.
+   The series NMOS of the T-switch now sit in an isolated p-well (deep n-well at vdd) tied to the T middle node, so they have no body effect, and the PMOS are pfet_01v8_lvt. A first version with 5 V series devices driven from vddh met the bandwidth but broke the specification's 1.8 V T-switch and moved rx by up to 147 mV when it toggled.
+
+Wells at vbias coupled idle echoes into rx
+   With the T-switch wells and shunt tied to vbias, every idle element's echo reached vbias through its hold device and the junctions coupled it into rx (40 dB of isolation at tt), and in power-down, with vbias parked, the PMOS wells forward-biased against rx (18 uA a leg at ff_hot).
+   The p-well follows the T middle node, the shunt goes to vss and the PMOS wells sit at vdd.
+
+T middle node charged from rx
+   With the shunt to vss the T middle node and its p-well sat at 0 V, so turning the T on charged them from rx and the element.
+   When hold falls the mid-side pair closes first, with the hold device still on, so the middle node charges from vbias one clock before rx rises.
+
+lvt NMOS at L 0.15 limits the bandwidth cold
+   At -40 C the lvt NMOS at L 0.15 held the bandwidth near 150 MHz at ss_cold.
+   At L 0.25 the same device has about 40 % lower resistance times width cold and leaks 13 times less at ff_hot, which gives 170 to 185 MHz.
+
+PMOS charge does not cancel the NMOS charge
+   In the kit model the pfet_01v8_lvt overlap capacitance is 0.02 fF/um against 0.24 fF/um for the lvt NMOS, so the PMOS width cannot cancel the NMOS charge on rx.
+   The rx-side NMOS is kept narrow, and the gate drivers are skewed so that both gates cross mid-rail within 70 ps.
 
 Kit diodes inject false current
    The diodes' series resistance parameter becomes about 1e-11 ohm at pad areas, which left about 15 uA of numerical current per diode and pulled vbias to 0.46 V.
    Each diode instance sets ``rs_int=0``.
+
+Pad diode stopped the transient below ground
+   After the pulse the cable rings the pad and txbus to about -0.1 V. The kit's pw2nd_05v5 diode model has a sidewall built-in potential (0.2 V) below its area potential (0.729 V), and in ngspice its charge steps where the sidewall capacitance changes formula, at half the sidewall potential. The whole-circuit run stopped there with "timestep too small" at tt, ss and fs corners, and a one-diode deck stopped at the same 0.1 V.
+   Both pads use the native-Vt N+ to p-well diode (pw2nd_05v5_nvt), whose sidewall potential is above its area potential; the one-diode deck then runs through 1.5 V of forward bias.
+
+Input bleed coupled idle echoes into rx
+   While we looked for the cause above, a 250 kohm bleed from each leg input to vbias went in, in case the isolated element lacked a DC path. In the selected leg it joined rx to vbias, which carries every idle element's echo through its hold device, and the off isolation fell from 92 to 109 dB to 41 to 60 dB over the corners.
+   The bleed is gone. The element already has a DC path in every state: the switch, the discharge device or the hold device.
 
 ``m`` ignored on resistor wrappers
    ngspice drops ``m`` through the nested res_high_po_5p73 wrapper, so the pad resistor came out at 240 ohm.
@@ -78,6 +110,12 @@ Measures of an expression
 Maximum time step
    With only a time step given, ngspice limits the step to it, so the on-resistance deck took 131 s on 9639 points.
    Every transient gives its own maximum step.
+
+Whole-macro decks take small steps
+   The whole-macro decks advance about 0.13 ns a step from start to end. The d_cosim outputs are all low at the operating point and take their reset values at the first event, so the bias turns off, the element nodes discharge from 0.9 V, and each element's motional branch rings for about a microsecond. The ring reaches txbus through the off switches and keeps the cable's LC ladder moving by microvolts. Without the switch or without the cable the same deck takes a third of the points; the truncation tolerance changed nothing. We have not yet found a start that matches the sequencer's reset state.
+
+Sparse solver
+   ``klu`` gives the same figures as the default solver and runs the on-resistance deck 30 % faster; device bypass moved figures, so it stays off.
 
 Raw files of 300 MB
    Saving every node of a whole-macro transmit wrote 2615 vectors.

@@ -3,7 +3,7 @@ Design review
 
 The plan was reviewed before design work by reviewers who saw only the requirements and the plan.
 Each row below is a case that breaks the plan, with its fix and the run that shows the fix.
-Rows R14 to R16 come from a second reading of the plan, and R17 is a change we made to the plan while building it.
+Rows R14 to R16 come from a second reading of the plan, and R17 to R21 are changes we made to the plan while building it.
 The status of each run is in the README's results table and in ``signoff/pending``.
 
 .. list-table::
@@ -18,7 +18,7 @@ The status of each run is in the README's results table and in ``signoff/pending
    * - R1
      - At 5.5 V on vddh (ff_hot, fs_cold) a gate tied to a rail sits exactly at 5.5 V, so a few mV of coupling from txbus or an element through an off switch lifts it over the limit.
      - high
-     - Ideal supplies at the macro pins with decoupling inside the macro. Every 5 V gate that txbus or an element can couple into keeps 0.2 V of headroom (the charge-path PMOS gate is pulled down to one diode above vss). The bench names the five most stressed devices.
+     - Ideal supplies at the macro pins with decoupling inside the macro. Every 5 V gate that txbus or an element can couple into keeps 0.2 V of headroom (the charge-path PMOS gate is pulled down to vdd, see R18). The bench names the five most stressed devices.
      - ``pulse`` at ff_hot and fs_cold
    * - R2
      - A boost ratio near 0.98 holds 5.39 V on the switch at 5.5 V, and on the falling edge the element lags txbus by about 0.15 V, which gives 5.54 V gate to txbus.
@@ -100,3 +100,24 @@ The status of each run is in the README's results table and in ``signoff/pending
      - low
      - The sequencer drives the bias divider's pd through its own ``bias_pd`` output, which follows its power-down state.
      - ``abort_pd``
+   * - R18
+     - The charge-path PMOS gate pulled to one diode above vss through two long diode-connected devices decays at near zero current, so coming out of power-down it sat at 1.6 V after 1 us and rang in simulation.
+     - medium
+     - The gate is pulled to vdd instead, so tx_switch has a vdd port. The PMOS keeps 2.5 V or more of gate drive and 3.5 V or more of headroom.
+     - ``wake`` and ``pulse`` at every corner
+   * - R19
+     - With 0.9 V on the T-switch, 1.62 V of gate drive and the body at vss, the 1.8 V devices barely conduct at -40 C (50 um lvt NMOS 2.9 kohm at ss_cold), so the receive bandwidth fails cold.
+     - high
+     - The series NMOS (nfet_01v8_lvt, L 0.25) sit in an isolated p-well tied to the T middle node, so they have no body effect; the PMOS are pfet_01v8_lvt with their wells at vdd. The mid-side pair closes one clock before rx, with hold still on, to charge the middle node from vbias.
+     - ``rx_bandwidth`` at ss_cold and fs_cold, ``pulse`` (``rx_move_mv``)
+   * - R20
+     - A 1.8 V inverter on vdd overshoots its rail by 10 to 15 mV with a 0.5 ns input edge, which at vdd 1.98 V is over the 1.98 V rating, and plain 5 V output inverters overshoot by up to 17 mV, which at vddh 5.5 V is over 5.5 V gate-source.
+     - medium
+     - The level shifter's input inverters are 5 V devices on vdd, and each output moves off its rail through a source follower before its holding device lets go.
+     - ``pulse`` at ff_hot and fs_cold (``vgs_max_v``, ``low_voltage_max_v``)
+
+   * - R21
+     - After the pulse the cable rings the element and txbus about 0.1 V below ground, and the kit's standard N+ pad diode model stops ngspice there.
+     - medium
+     - Both pads use the native-Vt N+ diode. No bleed on the leg input: in the selected leg it would join rx to vbias, which carries the idle echoes.
+     - ``pulse`` and ``function`` at every corner, ``isolation``

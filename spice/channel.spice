@@ -8,7 +8,7 @@ xboost boost boost_h boost_hb vdd vddh vss level_shifter
 xiso iso iso_h iso_hb vdd vddh vss level_shifter
 
 * transmit switch on the pad side of the pad resistor
-xswitch txbus pad pre_h pre_hb boost_h boost_hb vddh vss tx_switch
+xswitch txbus pad pre_h pre_hb boost_h boost_hb vdd vddh vss tx_switch
 
 * pad protection and receive leg on the core side
 xpad pad core vddh vss element_pad

@@ -7,6 +7,7 @@ E {}
 T {pad protection} 300 -480 0 0 0.2 0.2 {}
 T {four 15 x 1 um stripes, 128 um of edge} 280 -315 0 0 0.2 0.2 {}
 T {same stripes, both diodes add about 100 fF to the pad} 280 -115 0 0 0.2 0.2 {}
+T {Native-Vt N+ diode: the standard pw2nd_05v5 model has php below pb, and its sidewall charge steps at 0.1 V forward, which stops ngspice when the cable rings the pad below ground.} 280 -95 0 0 0.2 0.2 {}
 T {rs_int=0 as in the kit's own ESD diode wrappers. The stock value is a 1e-11 ohm series resistor at this area, which leaves tens of uA of numerical current on the pad.} 300 -40 0 0 0.2 0.2 {}
 T {series resistor} 800 -480 0 0 0.2 0.2 {}
 T {4 units of 5.73 x 2.95 um, 240 ohm each, 60 ohm in parallel} 800 -220 0 0 0.2 0.2 {}
@@ -24,7 +25,7 @@ spiceprefix=X
 C {devices/lab_pin.sym} 300 -330 0 1 {name=l1 sig_type=std_logic lab=pad}
 C {devices/lab_pin.sym} 300 -390 0 1 {name=l2 sig_type=std_logic lab=vddh}
 C {sky130_fd_pr/diode.sym} 300 -160 0 0 {name=D2
-model=diode_pw2nd_05v5
+model=diode_pw2nd_05v5_nvt
 area=60
 perim=128
 format="@spiceprefix@name @pinlist sky130_fd_pr__@model area=@area perim=@perim rs_int=0"

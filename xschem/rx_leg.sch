@@ -21,13 +21,13 @@ T {weak NMOS slows the falling edge} 1780 -895 0 0 0.2 0.2 {}
 T {Mout_drv pulls up hard and Mout_tg pulls down weakly, so that out_gate and out_gate_b cross mid-rail within 70 ps of each other at every corner.} 300 -830 0 0 0.2 0.2 {}
 T {hold and shunt timing} 2300 -1180 0 0 0.2 0.2 {}
 T {drives 40 fF of Mhold_n} 2680 -875 0 0 0.2 0.2 {}
-T {drives 60 fF of Mhold_p} 2980 -895 0 0 0.2 0.2 {}
-T {drives 10 fF of Mshunt} 3680 -875 0 0 0.2 0.2 {}
-T {The hold device stays on until rx is high or out_gate has not yet fallen, so it never overlaps the out pair.} 2300 -800 0 0 0.2 0.2 {}
+T {drives 45 fF of Mhold_p} 2980 -895 0 0 0.2 0.2 {}
+T {drives 7 fF of Mshunt} 3680 -875 0 0 0.2 0.2 {}
+T {With hold low, the hold device stays on until rx rises and turns on again only after out_gate has fallen, so it never overlaps the out pair.} 2300 -800 0 0 0.2 0.2 {}
 T {The shunt turns on only after mid_gate has fallen, and turns off as soon as hold falls.} 2300 -770 0 0 0.2 0.2 {}
 T {discharge and isolation} 300 -620 0 0 0.2 0.2 {}
 T {4.7 V to 0.1 V in 14 ns at ss_hot with vdd on the gate} 280 -475 0 0 0.2 0.2 {}
-T {20 ohm at ss_cold, 37 ohm at ss_hot} 980 -475 0 0 0.2 0.2 {}
+T {24 ohm at ss_cold, 39 ohm at ss_hot} 980 -475 0 0 0.2 0.2 {}
 T {hold to vbias} 1700 -620 0 0 0.2 0.2 {}
 T {recharges an element from 0 V in four clocks} 1680 -475 0 0 0.2 0.2 {}
 T {helps at the hot corners, L 0.25 for leakage} 2380 -475 0 0 0.2 0.2 {}
@@ -37,12 +37,12 @@ T {about 50 ohm with Mmid_p at ss_cold, p-well on tee in deep n-well} 280 265 0 
 T {carries the echo peaks at -40 C, where Mmid_n is off} 980 265 0 0 0.2 0.2 {}
 T {narrow, its gate charge and drain load rx, same p-well} 1680 265 0 0 0.2 0.2 {}
 T {about 110 ohm with Mout_n at ss_cold, offsets its charge} 2380 265 0 0 0.2 0.2 {}
-T {about 400 ohm, isolation over 95 dB} 3080 265 0 0 0.2 0.2 {}
+T {230 to 330 ohm, isolation over 95 dB} 3080 265 0 0 0.2 0.2 {}
 T {Mmid_n and Mout_n sit in one p-well inside a deep n-well at vdd, and the p-well is tied to tee, so the series NMOS see no body effect when on.} 300 330 0 0 0.2 0.2 {}
 T {With the body at vss, the lvt threshold at -40 C is about 0.8 V against 0.72 V of drive, and the switch barely conducts.} 300 360 0 0 0.2 0.2 {}
 T {The lvt NMOS are at L 0.25 because at -40 C they conduct better than at L 0.15 (reverse short-channel effect) and leak 13 times less at ff_hot.} 300 390 0 0 0.2 0.2 {}
-T {The shunt goes to vss. Hold ties every idle element to vbias, so vbias carries their echoes at nearly full size, and the p-well would couple them into rx.} 300 420 0 0 0.2 0.2 {}
-T {Both PMOS wells are at vdd. A well on vbias or rx forward-biases in power-down, where vbias is at vss and rx stays at 0.9 V.} 300 450 0 0 0.2 0.2 {}
+T {The shunt goes to vss, not vbias. Hold ties every idle element to vbias, so vbias carries their echoes at nearly full size, and through tee and the p-well they would reach rx.} 300 420 0 0 0.2 0.2 {}
+T {Both PMOS wells are at vdd. A well on vbias forward-biases in power-down, where vbias is at vss and rx stays at 0.9 V, and a well on rx puts the gate oxide of every idle leg on rx.} 300 450 0 0 0.2 0.2 {}
 T {The mid pair closes when hold falls, with the hold device still on, so tee and its p-well charge from vbias a clock ahead of rx.} 300 480 0 0 0.2 0.2 {}
 T {The rx edge then only opens the hold device and closes the out pair.} 300 510 0 0 0.2 0.2 {}
 C {devices/iopin.sym} 40 -40 0 0 {name=p1 lab=in}

@@ -11,8 +11,9 @@ C {devices/ipin.sym} 40 80 0 0 {name=p3 lab=pre}
 C {devices/ipin.sym} 40 120 0 0 {name=p4 lab=pre_b}
 C {devices/ipin.sym} 40 160 0 0 {name=p5 lab=boost}
 C {devices/ipin.sym} 40 200 0 0 {name=p6 lab=boost_b}
-C {devices/iopin.sym} 40 240 0 0 {name=p7 lab=vddh}
-C {devices/iopin.sym} 40 280 0 0 {name=p8 lab=vss}
+C {devices/iopin.sym} 40 240 0 0 {name=p9 lab=vdd}
+C {devices/iopin.sym} 40 280 0 0 {name=p7 lab=vddh}
+C {devices/iopin.sym} 40 320 0 0 {name=p8 lab=vss}
 T {main switch} 360 -120 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 400 0 0 0 {name=MS
 W=100
@@ -144,45 +145,9 @@ model=nfet_g5v0d16v0
 spiceprefix=X}
 C {devices/lab_pin.sym} 3120 210 0 1 {name=l27 sig_type=std_logic lab=pg}
 C {devices/lab_pin.sym} 3080 240 0 0 {name=l28 sig_type=std_logic lab=pre}
-C {devices/lab_pin.sym} 3120 270 0 1 {name=l29 sig_type=std_logic lab=pg_low}
+C {devices/lab_pin.sym} 3120 270 0 1 {name=l29 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 3120 240 0 1 {name=l30 sig_type=std_logic lab=vss}
-T {Pulls pg down in precharge. Drain-extended because pg follows top up to 9.5 V.} 3240 230 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 3100 360 0 0 {name=MDIO1
-W=0.42
-L=4
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_g5v0d10v5
-spiceprefix=X}
-C {devices/lab_pin.sym} 3120 330 0 1 {name=l31 sig_type=std_logic lab=pg_low}
-C {devices/lab_pin.sym} 3080 360 0 0 {name=l32 sig_type=std_logic lab=pg_low}
-C {devices/lab_pin.sym} 3120 390 0 1 {name=l33 sig_type=std_logic lab=pg_mid}
-C {devices/lab_pin.sym} 3120 360 0 1 {name=l34 sig_type=std_logic lab=vss}
-T {Two diodes keep pg at least 0.48 V above vss at rest with vddh at 5.5 V, so MCHG stays under 5.5 V.} 3240 350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 3100 480 0 0 {name=MDIO2
-W=0.42
-L=4
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_g5v0d10v5
-spiceprefix=X}
-C {devices/lab_pin.sym} 3120 450 0 1 {name=l35 sig_type=std_logic lab=pg_mid}
-C {devices/lab_pin.sym} 3080 480 0 0 {name=l36 sig_type=std_logic lab=pg_mid}
-C {devices/lab_pin.sym} 3120 510 0 1 {name=l37 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 3120 480 0 1 {name=l38 sig_type=std_logic lab=vss}
-T {Second diode, long and narrow like MDIO1.} 3240 470 0 0 0.2 0.2 {}
+T {Pulls pg down to vdd in precharge, which leaves MCHG 3.5 V or more of gate drive and at least 3.5 V of headroom. Drain-extended because pg follows top up to 9.5 V.} 3240 230 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 3100 600 0 0 {name=MPGR
 W=0.42
 L=0.5
