@@ -18,6 +18,9 @@ Charge-path gate decayed slowly through its diodes
    The next version pulled the charge-path gate down through two long diode-connected devices to one diode above vss. Coming out of power-down the node started high and decayed through the diodes at near zero current, so after 1 us it still sat at 1.6 V, and in the whole macro it rang at about 400 MHz in ngspice, which doubled the time points of the tt and ff_hot runs.
    The pull-down now goes to vdd, which gives the charge-path PMOS at least 2.5 V of gate drive and 3.5 V of headroom under the 5.5 V limit, and settles at once.
 
+Idle bottom plates follow txbus (open)
+   Since the charge-path gate pg sits at vdd in precharge, MBT3 (gated by pg) conducts in every idle channel while another channel transmits, and holds the boost capacitor's bottom plate at about 0.46 V against MBOT. On the pulse's falling edge the top plate dips by 0.5 V, and as it recovers it lifts g7 19 mV over vddh, which puts 5.52 V on MG7P at vddh 5.5 V. MBT3 needs a gate that stays low in precharge without putting 5.5 V on another device; this is not done yet, and the row is on the pending list.
+
 Bottom plate floated during charge sharing
    While the boost capacitor charged the gate, the bottom plate floated to -0.5 V and the bottom pull-down saw 5.99 V gate-source.
    A second device (gated by pg) anchors the bottom plate to txbus, the boost starts only after boost_b falls, and the bottom pull-down gate is one threshold below vddh.
@@ -44,6 +47,9 @@ Level shifter cascodes and keeper
 
 Receive leg and pads
 --------------------
+
+Leg out_gate dips below vss (open)
+   When hold rises at the start of a transmit, the shunt pulls the T middle node from 0.96 V to vss in about 0.5 ns, and through the out NMOS it drags out_gate 138 mV below vss, as the rx_buf inverter and the transmission gate hold it only weakly low. At vdd 1.98 V the out transmission gate's PMOS then sees 2.12 V. A slower shunt edge or a stronger hold on out_gate would cut the dip, but at vdd 1.98 V any dip below vss breaks 1.98 V; this is not done yet, and the abort goals are on the pending list.
 
 1.8 V pass gates do not conduct cold
    With 0.9 V on the switch, 1.62 V on the gate and the body at vss, a 50 um nfet_01v8_lvt measured 2.9 kohm at ss_cold (threshold 0.81 V against 0.72 V of drive) and a 50 um pfet_01v8 45 kohm.

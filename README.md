@@ -15,7 +15,62 @@ Because the probe cable carries only four lines, the relay multiplexer moves fro
  rail_clamp and decoupling on vddh and vdd
 ```
 
-RESULTS_TABLE
+## Results
+
+All figures are from the schematic netlists (nothing is drawn yet), in the CI run of 2026-12-20: `.ci/run` in a fresh clone, `signoff run signoff/arkos.toml` whole, which ended SIGNOFF OPEN after 54 min on 8 cores, with a low-priority corner sweep beside it.
+Worst is the worst figure over the corners that the row names; a stretch row gates nothing.
+
+| Row | Limit | Worst | Corner | Status |
+|---|---|---|---|---|
+| tx_on_resistance | at most 60 ohm | 35.8 ohm | ss_hot | met |
+| tx_pulse_amplitude | at least 90 % | 104.6 % | ff_hot | met |
+| gate_source_stress | at most 5.5 V | 5.519 V | ff_hot | missed, pending |
+| drain_source_stress | at most 10.5 V | 9.78 V | fs_cold | met |
+| gate_droop | at most 10 % | 0.66 % | ff_hot | met |
+| rx_bandwidth | at least 150 MHz | 163 MHz | ss_hot | met |
+| rx_bandwidth_stretch | at least 250 MHz | 163 MHz | ss_hot | missed (stretch) |
+| off_isolation_stretch | at least 60 dB | 98.2 dB | ss_hot | met (stretch) |
+| rx_node_disturbance | at most 100 mV | 44.0 mV | ss_hot | met |
+| wake_ready | at most 1000 ns | 880.8 ns | tt | met |
+| wake_boost_charge | at most 5 % | 0.0001 % | ff_hot | met |
+| wake_boost_charge_mismatch | at most 5 % | 0 % | tt, 10 samples | met |
+| power_down_current | at most 5 uA | 3.16 uA | ff_hot | met |
+| idle_current | at most 300 uA | 49.5 uA | tt | met |
+| function_tx_typical | at least 90 % | 105.0 % | tt | met |
+| function_rx_typical | at least 90 % | 98.2 % | tt | met |
+| function_tx | at least 90 % | 104.6 % | ff_hot | met |
+| function_rx | at least 90 % | 97.0 % | ss_hot | met |
+| model_on_resistance | at most 10 % | | | not built, pending |
+| logic_bench | 0 failures | 0 | Icarus | met |
+| logic_reset | 0 unknown outputs | 0 | Icarus | met |
+| flow_setup_slow, flow_hold_slow, flow_setup_fast, flow_hold_fast, flow_routing | | | | not built, pending |
+| powerup_switch_gate (own) | at most 0.5 V | 0.18 V | fs_cold | met |
+| powerup_clamp_release (own) | at most 5 uA | 0.78 uA | ff_hot | met |
+| abort_pd, abort_reset, abort_timeout low voltage (own) | at most 1.98 V | 2.124 V | ff_hot | missed, pending |
+
+The time of each deck at one corner in that run, with eight decks sharing the cores: ron 30 to 34 s, rx_bandwidth and isolation 6 to 13 s, idle 9 s, droop 105 s, powerup 140 to 165 s, wake 250 to 300 s, power_down 290 to 305 s, abort_pd and abort_reset 435 to 495 s, pulse 830 to 865 s, function 960 to 1040 s, abort_timeout 1340 to 1370 s.
+The whole-macro decks are far over the 60 s of the plan (see the design notes), and the whole run is over the 30 min aim; both are on the pending list.
+ARKOS has no feedback amplifier and no self-biased block: vbias comes from a switched resistor divider.
+
+### Corner sweep outside CI
+
+Rows that name fewer corners were also run at all five corners by `make corners` on 2026-12-20 (schematic), at low priority beside CI. Its droop runs and three of its power_down runs were starved of CPU and reached signoff's 30 min time-out, so those figures come from the CI run (ss_hot, ff_hot) and from a `signoff sim` rerun of droop and power_down (tt, ss_cold, fs_cold).
+
+| Deck, figure | tt | ss_hot | ss_cold | ff_hot | fs_cold |
+|---|---|---|---|---|---|
+| droop, droop_pct (%) | 0.030 | 0.062 | 0.019 | 0.66 | 0.021 |
+| idle, current_ua (uA) | 49.5 | 37.4 | 40.5 | 60.7 | 40.2 |
+| power_down, current_ua (uA) | 1.36 | 1.43 | 1.13 | 3.16 | 1.20 |
+| powerup, gate_max_v (V) | 0.13 | 0.093 | 0.16 | 0.072 | 0.18 |
+| powerup, vddh_settled_ua (uA) | 0.009 | 0.18 | 0.005 | 0.78 | 0.008 |
+| abort_pd, low_voltage_max_v (V) | 1.921 | 1.726 | 1.771 | 2.124 | 1.756 |
+| abort_reset, low_voltage_max_v (V) | 1.921 | 1.726 | 1.750 | 2.124 | 1.756 |
+| abort_timeout, low_voltage_max_v (V) | 1.924 | 1.726 | 1.758 | 2.124 | 1.756 |
+| abort_pd, vgs_max_v (V) | 5.027 | 4.694 | 4.670 | 5.527 | 5.521 |
+| abort_reset, vgs_max_v (V) | 5.044 | 4.694 | 4.670 | 5.557 | 5.547 |
+| abort_timeout, vgs_max_v (V) | 5.029 | 4.690 | 4.665 | 5.530 | 5.526 |
+
+The 5 V gate stress in the abort decks is over 5.5 V at the two corners with vddh at 5.5 V, as in `pulse`; it is the same open item.
 
 ## Blocks
 
@@ -46,7 +101,7 @@ It also needs ngspice 45 with d_cosim, xschem, Icarus Verilog 13, Yosys with rea
 ```
 make                                   # netlists, sequencer, synthesis, save lists
 make test                              # the test command: builds, then pytest
-signoff run signoff/arkos.toml         # the whole sign-off, about SIGNOFF_MINUTES minutes on 8 cores
+signoff run signoff/arkos.toml         # the whole sign-off, about 55 minutes on 8 cores
 signoff sim signoff/arkos.toml pulse --corner tt   # one bench at one corner while designing
 ```
 
