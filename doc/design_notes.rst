@@ -117,8 +117,8 @@ Maximum time step
    With only a time step given, ngspice limits the step to it, so the on-resistance deck took 131 s on 9639 points.
    Every transient gives its own maximum step.
 
-Whole-macro decks take small steps
-   The whole-macro decks advance about 0.13 ns a step from start to end. The d_cosim outputs are all low at the operating point and take their reset values at the first event, so the bias turns off, the element nodes discharge from 0.9 V, and each element's motional branch rings for about a microsecond. The ring reaches txbus through the off switches and keeps the cable's LC ladder moving by microvolts. Without the switch or without the cable the same deck takes a third of the points; the truncation tolerance changed nothing. We have not yet found a start that matches the sequencer's reset state.
+Whole-macro decks take small steps (open)
+   The whole-macro decks advance about 0.13 ns a step from start to end. A 150 ns cut of the wake deck at tt took 1080 accepted steps. The same cut took 336 with the cable cut off txin, 336 without the main switches, 337 with the main switch gates held at vss by an ideal source, and 741 with MOFF as a 10 V device instead of the 16 V one. Removing the elements' motional branches, stopping the clock, or a trtol of 1 or 20, an abstol of 1e-10 or an itl4 of 30 changed nothing; a reltol of 1e-2 halved the steps, which we do not accept. The cause is not found yet, and the run time is on the pending list.
 
 Sparse solver
    ``klu`` gives the same figures as the default solver and runs the on-resistance deck 30 % faster; device bypass moved figures, so it stays off.
