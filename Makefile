@@ -2,6 +2,7 @@
 
 PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+SHELL := /bin/bash
 PYTHON ?= python3
 CELLS := tx_switch level_shifter rx_leg element_pad tx_pad rail_clamp bias_divider
 BUILD := build
@@ -45,10 +46,10 @@ $(BUILD)/benches/transmit_saves.spice: benches/lib/whole_macro.spice spice/arkos
 test: all
 	$(PYTHON) -m pytest -q tests
 
-# Benches whose rows name fewer corners, run at all five (outside CI, about an hour on 8 cores)
+# Benches whose rows name fewer corners, run at all five outside CI; the README keeps the last results
 FEWER_CORNERS := droop idle power_down powerup abort_pd abort_reset abort_timeout
 corners: all
-	signoff sim signoff/arkos.toml $(FEWER_CORNERS) --corner tt,ss_hot,ss_cold,ff_hot,fs_cold | tee $(BUILD)/corners.log
+	set -o pipefail; signoff sim signoff/arkos.toml $(FEWER_CORNERS) --corner tt,ss_hot,ss_cold,ff_hot,fs_cold | tee $(BUILD)/corners.log
 
 clean:
 	rm -rf $(BUILD)

@@ -16,10 +16,10 @@ Charge-path gate kicked below vss
 
 Charge-path gate decayed slowly through its diodes
    The next version pulled the charge-path gate down through two long diode-connected devices to one diode above vss. Coming out of power-down the node started high and decayed through the diodes at near zero current, so after 1 us it still sat at 1.6 V, and in the whole macro it rang at about 400 MHz in ngspice, which doubled the time points of the tt and ff_hot runs.
-   The pull-down now goes to vdd, which gives the charge-path PMOS at least 2.5 V of gate drive and 3.5 V of headroom under the 5.5 V limit, and settles at once.
+   The pull-down now goes to vdd, which gives the charge-path PMOS vddh - vdd of gate drive (2.5 to 3.9 V over the supply ranges, so at least 1.6 V under the 5.5 V limit), and settles at once.
 
 Idle bottom plates follow txbus (open)
-   Since the charge-path gate pg sits at vdd in precharge, MBT3 (gated by pg) conducts in every idle channel while another channel transmits, and holds the boost capacitor's bottom plate at about 0.46 V against MBOT. On the pulse's falling edge the top plate dips by 0.5 V, and as it recovers it lifts g7 19 mV over vddh, which puts 5.52 V on MG7P at vddh 5.5 V. MBT3 needs a gate that stays low in precharge without putting 5.5 V on another device; this is not done yet, and the row is on the pending list.
+   Since the charge-path gate pg sits at vdd in precharge, MBT3 (gated by pg) can conduct in every idle channel while another channel transmits, and the boost capacitor's bottom plate sits at about 0.46 V instead of vss. We read this from the node voltages of the ff_hot pulse run; its device currents were not saved. On the pulse's falling edge the top plate dips by 0.5 V, and as it recovers it lifts g7 19 mV over vddh, which puts 5.52 V on MG7P at vddh 5.5 V. MBT3 needs a gate that stays low in precharge without putting 5.5 V on another device; this is not done yet, and the row is on the pending list.
 
 Bottom plate floated during charge sharing
    While the boost capacitor charged the gate, the bottom plate floated to -0.5 V and the bottom pull-down saw 5.99 V gate-source.
@@ -49,7 +49,7 @@ Receive leg and pads
 --------------------
 
 Leg out_gate dips below vss (open)
-   When hold rises at the start of a transmit, the shunt pulls the T middle node from 0.96 V to vss in about 0.5 ns, and through the out NMOS it drags out_gate 138 mV below vss, as the rx_buf inverter and the transmission gate hold it only weakly low. At vdd 1.98 V the out transmission gate's PMOS then sees 2.12 V. A slower shunt edge or a stronger hold on out_gate would cut the dip, but at vdd 1.98 V any dip below vss breaks 1.98 V; this is not done yet, and the abort goals are on the pending list.
+   When hold rises at the start of a transmit, the shunt pulls the T middle node from 0.96 V to vss in under 1 ns, and through the out NMOS it drags out_gate 138 mV below vss, as the rx_buf inverter and the transmission gate hold it only weakly low. At vdd 1.98 V the out transmission gate's PMOS then sees 2.12 V. A slower shunt edge or a stronger hold on out_gate would cut the dip, but at vdd 1.98 V any dip below vss breaks 1.98 V; this is not done yet, and the abort goals are on the pending list.
 
 1.8 V pass gates do not conduct cold
    With 0.9 V on the switch, 1.62 V on the gate and the body at vss, a 50 um nfet_01v8_lvt measured 2.9 kohm at ss_cold (threshold 0.81 V against 0.72 V of drive) and a 50 um pfet_01v8 45 kohm.
@@ -77,7 +77,7 @@ Kit diodes inject false current
 
 Pad diode stopped the transient below ground
    After the pulse the cable rings the pad and txbus to about -0.1 V. The kit's pw2nd_05v5 diode model has a sidewall built-in potential (0.2 V) below its area potential (0.729 V), and in ngspice its charge steps where the sidewall capacitance changes formula, at half the sidewall potential. The whole-circuit run stopped there with "timestep too small" at tt, ss and fs corners, and a one-diode deck stopped at the same 0.1 V.
-   Both pads use the native-Vt N+ to p-well diode (pw2nd_05v5_nvt), whose sidewall potential is above its area potential; the one-diode deck then runs through 1.5 V of forward bias.
+   Both pads use the native-Vt N+ to p-well diode (pw2nd_05v5_nvt), whose sidewall potential is above its area potential; the one-diode deck then runs on to 1.03 V of forward bias.
 
 Input bleed coupled idle echoes into rx
    While we looked for the cause above, a 250 kohm bleed from each leg input to vbias went in, in case the isolated element lacked a DC path. In the selected leg it joined rx to vbias, which carries every idle element's echo through its hold device, and the off isolation fell from 92 to 109 dB to 41 to 60 dB over the corners.

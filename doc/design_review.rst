@@ -19,7 +19,7 @@ The status of each run is in the README's results table and in ``signoff/pending
      - At 5.5 V on vddh (ff_hot, fs_cold) a gate tied to a rail sits exactly at 5.5 V, so a few mV of coupling from txbus or an element through an off switch lifts it over the limit.
      - high
      - Ideal supplies at the macro pins with decoupling inside the macro. Every 5 V gate that txbus or an element can couple into keeps 0.2 V of headroom (the charge-path PMOS gate is pulled down to vdd, see R18). The bench names the five most stressed devices.
-     - ``pulse`` at ff_hot and fs_cold
+     - ``pulse`` at ff_hot and fs_cold; not met yet: MG7P of an idle channel reaches 5.519 V at ff_hot (pending list)
    * - R2
      - A boost ratio near 0.98 holds 5.39 V on the switch at 5.5 V, and on the falling edge the element lags txbus by about 0.15 V, which gives 5.54 V gate to txbus.
      - high
@@ -103,7 +103,7 @@ The status of each run is in the README's results table and in ``signoff/pending
    * - R18
      - The charge-path PMOS gate pulled to one diode above vss through two long diode-connected devices decays at near zero current, so coming out of power-down it sat at 1.6 V after 1 us and rang in simulation.
      - medium
-     - The gate is pulled to vdd instead, so tx_switch has a vdd port. The PMOS keeps 2.5 V or more of gate drive and 3.5 V or more of headroom.
+     - The gate is pulled to vdd instead, so tx_switch has a vdd port. The PMOS gets vddh - vdd of gate drive, 2.5 to 3.9 V over the supply ranges, at least 1.6 V under the 5.5 V limit.
      - ``wake`` and ``pulse`` at every corner
    * - R19
      - With 0.9 V on the T-switch, 1.62 V of gate drive and the body at vss, the 1.8 V devices barely conduct at -40 C (50 um lvt NMOS 2.9 kohm at ss_cold), so the receive bandwidth fails cold.

@@ -147,7 +147,7 @@ C {devices/lab_pin.sym} 3120 210 0 1 {name=l27 sig_type=std_logic lab=pg}
 C {devices/lab_pin.sym} 3080 240 0 0 {name=l28 sig_type=std_logic lab=pre}
 C {devices/lab_pin.sym} 3120 270 0 1 {name=l29 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 3120 240 0 1 {name=l30 sig_type=std_logic lab=vss}
-T {Pulls pg down to vdd in precharge, which leaves MCHG 3.5 V or more of gate drive and at least 3.5 V of headroom. Drain-extended because pg follows top up to 9.5 V.} 3240 230 0 0 0.2 0.2 {}
+T {Pulls pg down to vdd in precharge, which gives MCHG vddh - vdd of gate drive, 2.5 to 3.9 V over the supply ranges, at least 1.6 V under the 5.5 V limit. Drain-extended because pg follows top up to 9.5 V.} 3240 230 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 3100 600 0 0 {name=MPGR
 W=0.42
 L=0.5
