@@ -17,7 +17,7 @@ Because the probe cable carries only four lines, the relay multiplexer moves fro
 
 ## Results
 
-All figures are from the schematic netlists (nothing is drawn yet), in the CI run of 2026-12-20: `.ci/run` in a fresh clone, `signoff run signoff/arkos.toml` whole, which ended SIGNOFF OPEN after 54 min on 8 cores, with a low-priority corner sweep beside it.
+All figures are from the schematic netlists (nothing is drawn yet), in the CI run of 2026-12-20: `.ci/run` in a fresh clone, `signoff run signoff/arkos.toml` whole, which ended SIGNOFF OPEN after 54 min on 8 cores, with a low-priority corner sweep beside it. A second CI run of the same netlists, after the review fixes of the docs, alone on the machine, printed the same table in 65 min.
 Worst is the worst figure over the corners that the row names; a stretch row gates nothing.
 
 | Row | Limit | Worst | Corner | Status |
@@ -48,7 +48,7 @@ Worst is the worst figure over the corners that the row names; a stretch row gat
 | powerup_clamp_release (own) | at most 5 uA | 0.78 uA | ff_hot | met |
 | abort_pd, abort_reset, abort_timeout low voltage (own) | at most 1.98 V | 2.124 V | ff_hot | missed, pending |
 
-The time of each deck at one corner in that run, with eight decks sharing the cores: ron 30 to 34 s, rx_bandwidth and isolation 6 to 13 s, idle 9 s, droop 105 s, powerup 140 to 165 s, wake 250 to 300 s, power_down 290 to 305 s, abort_pd and abort_reset 435 to 495 s, pulse 830 to 865 s, function 960 to 1040 s, abort_timeout 1340 to 1370 s.
+The time of each deck at one corner in that run, with eight decks sharing the cores: ron 30 to 34 s, rx_bandwidth and isolation 6 to 13 s, idle 9 s, droop 105 s, powerup 140 to 165 s, wake 250 to 300 s, power_down 290 to 305 s, abort_pd and abort_reset 435 to 495 s, pulse 830 to 865 s, function 960 to 1040 s, abort_timeout 1340 to 1370 s (in the second run pulse 890 to 935 s, function 1310 to 1450 s, abort_timeout 1675 to 1710 s, close to the 30 min that signoff allows one run).
 The whole-macro decks are far over the 60 s of the plan (see the design notes), and the whole run is over the 30 min aim; both are on the pending list.
 ARKOS has no feedback amplifier and no self-biased block: vbias comes from a switched resistor divider.
 
@@ -101,7 +101,7 @@ It also needs ngspice 45 with d_cosim, xschem, Icarus Verilog 13, Yosys with rea
 ```
 make                                   # netlists, sequencer, synthesis, save lists
 make test                              # the test command: builds, then pytest
-signoff run signoff/arkos.toml         # the whole sign-off, about 55 minutes on 8 cores
+signoff run signoff/arkos.toml         # the whole sign-off, 54 to 65 minutes on 8 cores
 signoff sim signoff/arkos.toml pulse --corner tt   # one bench at one corner while designing
 ```
 
