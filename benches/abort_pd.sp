@@ -5,6 +5,7 @@
 .include lib/fixture.spice
 .include lib/sequencer_cosim.spice
 .include lib/whole_macro.spice
+.include lib/step_limit.spice
 .include ../build/benches/transmit_saves.spice
 .param vddh=5.0
 
@@ -23,6 +24,7 @@ vreq tx_req 0 pwl(0 0 1200n 0 1200.5n {vdd})
 
 * pulse: 0 to 4.5 V open circuit, 38 ns between 50% points, 2 ns edges
 vpulse pulse_source 0 pulse(0 4.5 1400n 2n 2n 36n 1)
+xstep_limit step_limit start=1399n
 
 * no echoes
 vecho_0 echo_0 0 0
@@ -35,6 +37,9 @@ vecho_6 echo_6 0 0
 vecho_7 echo_7 0 0
 
 .control
+* ngspice lowers trtol from 7 to 1 for the whole circuit once an XSPICE model is in it;
+* its models here are digital and its bridges only ramp, so we keep the default of the other decks
+set xtrtol=7
 set filetype=binary
 tran 0.1n 1.8u 1.15u 1n
 write abort_pd.raw

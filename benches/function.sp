@@ -5,6 +5,7 @@
 .include lib/fixture.spice
 .include lib/sequencer_cosim.spice
 .include lib/whole_macro.spice
+.include lib/step_limit.spice
 .param vddh=5.0
 
 * supplies
@@ -22,6 +23,7 @@ vreq tx_req 0 pwl(0 0 1200n 0 1200.5n {vdd} 1458n {vdd} 1458.5n 0)
 
 * pulse: 0 to 4.5 V open circuit, 38 ns between 50% points, 2 ns edges
 vpulse pulse_source 0 pulse(0 4.5 1400n 2n 2n 36n 1)
+xstep_limit step_limit start=1399n
 
 * echoes: six cycles of 13 MHz in the motional branch of element 2, then of element 5
 becho_2 echo_2 0 v = 1.1 * sin(2 * pi * 13e6 * (time - 2650n)) * (time > 2650n) * (time < 2650n + 6 / 13e6)
@@ -34,6 +36,9 @@ vecho_6 echo_6 0 0
 vecho_7 echo_7 0 0
 
 .control
+* ngspice lowers trtol from 7 to 1 for the whole circuit once an XSPICE model is in it;
+* its models here are digital and its bridges only ramp, so we keep the default of the other decks
+set xtrtol=7
 set filetype=binary
 save v(rx) v(el_2) v(el_5) v(echo_2) v(echo_5) v(tx_req) v(rx_enable_2) v(rx_enable_5) v(ready)
 tran 0.1n 3.9u 0 1n

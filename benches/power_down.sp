@@ -61,9 +61,10 @@ xload rx receive_load
 
 .control
 save i(vvdd) i(vvddh)
-tran 0.2n 1.2u 0 2n
-meas tran vdd_average avg i(vvdd) from=0.6u to=1.2u
-meas tran vddh_average avg i(vvddh) from=0.6u to=1.2u
+tran 0.2n 0.8u 0 2n
+* average over 20 whole clock periods, 300 ns after reset lets go
+meas tran vdd_average avg i(vvdd) from=0.4u to=0.8u
+meas tran vddh_average avg i(vvddh) from=0.4u to=0.8u
 let current_ua = -(vdd_average + vddh_average) * 1e6
 let vdd_current_ua = -vdd_average * 1e6
 let vddh_current_ua = -vddh_average * 1e6

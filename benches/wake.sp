@@ -32,6 +32,9 @@ vecho_6 echo_6 0 0
 vecho_7 echo_7 0 0
 
 .control
+* ngspice lowers trtol from 7 to 1 for the whole circuit once an XSPICE model is in it;
+* its models here are digital and its bridges only ramp, so we keep the default of the other decks
+set xtrtol=7
 save v(ready) v(vddh) v(xdut.xchannel_0.xswitch.top) v(xdut.xchannel_0.xswitch.bot) v(xdut.xchannel_1.xswitch.top) v(xdut.xchannel_1.xswitch.bot) v(xdut.xchannel_2.xswitch.top) v(xdut.xchannel_2.xswitch.bot) v(xdut.xchannel_3.xswitch.top) v(xdut.xchannel_3.xswitch.bot) v(xdut.xchannel_4.xswitch.top) v(xdut.xchannel_4.xswitch.bot) v(xdut.xchannel_5.xswitch.top) v(xdut.xchannel_5.xswitch.bot) v(xdut.xchannel_6.xswitch.top) v(xdut.xchannel_6.xswitch.bot) v(xdut.xchannel_7.xswitch.top) v(xdut.xchannel_7.xswitch.bot)
 tran 0.1n 1.1u 0 1n
 meas tran ready_time when v(ready)=0.9 rise=1

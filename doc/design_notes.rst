@@ -117,8 +117,50 @@ Maximum time step
    With only a time step given, ngspice limits the step to it, so the on-resistance deck took 131 s on 9639 points.
    Every transient gives its own maximum step.
 
-Whole-macro decks take small steps (open)
-   The whole-macro decks advance about 0.13 ns a step from start to end. A 150 ns cut of the wake deck at tt took 1080 accepted steps. The same cut took 336 with the cable cut off txin, 336 without the main switches, 337 with the main switch gates held at vss by an ideal source, and 741 with MOFF as a 10 V device instead of the 16 V one. Removing the elements' motional branches, stopping the clock, or a trtol of 1 or 20, an abstol of 1e-10 or an itl4 of 30 changed nothing; a reltol of 1e-2 halved the steps, which we do not accept. The cause is not found yet, and the run time is on the pending list.
+Whole-macro decks took small steps
+   The whole-macro decks advanced about 0.13 ns a step from start to end, and a trtol option changed nothing. ngspice lowers trtol from 7 to 1 for the whole circuit as soon as any XSPICE model is in it, and says so only in the log ("Reducing trtol to 1 for xspice 'A' devices"), so every deck with the sequencer ran at a seventh of the usual truncation tolerance. What it then resolves is the cable ladder's top modes, at 400 to 417 MHz just under the ladder's 422 MHz cutoff, which the pulser's 50 ohm hardly damps. After the 13 mV kick at txin when the eight channels wake, they still ring at 50 uV a microsecond later (time constant about 400 ns).
+   The sequencer decks now set ``xtrtol=7``, the default of every other deck. With that alone the pulse peak read 108.2 % at ff_hot against 104.6 % before, because truncation-error control follows the ringing's phase poorly: on the ladder alone, with a linear load, it put the peak 1.6 % high at trtol 1 and 6.8 % high at 7. So each pulse deck also holds the step near 0.1 ns for 80 ns from the pulse (``benches/lib/step_limit.spice``). The table compares three ``signoff sim`` decks of ``pulse`` at ff_hot, run side by side on this machine on 2026-12-21: the old integration, the new one, and a reference with trtol 1 and the step held near 0.05 ns.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Run
+        - Steps
+        - Seconds
+        - element_pct
+        - vgs_max_v
+        - vds_max_v
+        - low_voltage_max_v
+        - rx_move_mv
+      * - old: trtol 1
+        - 24,431
+        - 739
+        - 104.59
+        - 5.5188
+        - 9.600
+        - 2.124
+        - 33.55
+      * - new: trtol 7, 0.1 ns through the pulse
+        - 11,356
+        - 365
+        - 103.56
+        - 5.5161
+        - 9.554
+        - 2.113
+        - 33.68
+      * - reference: trtol 1, 0.05 ns through the pulse
+        - 28,235
+        - 872
+        - 103.39
+        - 5.5159
+        - 9.546
+        - 2.124
+        - 33.48
+
+   Seconds are wall time with two to six other runs on the machine. The new integration lies within 0.2 % of each limit of the reference, except low_voltage_max_v, which it reads 11 mV (0.55 % of the limit) lower. That dip comes at the start of the transmit, outside the held window, so there the new tolerance reads it slightly optimistically; the row is missed either way. The old one read element_pct 1.2 points (1.3 % of the limit) high, so its figures for the pulse peak, and vds_max_v, which follows it, were slightly pessimistic. In the same way, ``function`` at tt gave tx_pct 104.24 % against 105.0 %, and ``wake`` at tt gave ready_ns 880.81 against 880.78. The ladder still sets a step of about 0.27 ns wherever it rings, and it stays as specified.
+
+Digital clock for the sequencer decks
+   A clock from XSPICE's d_osc, straight into the sequencer model, would have removed the four breakpoints a period of the analog clock. Icarus behind d_cosim then reported "time reversal in Icarus Shim VPI" when ngspice rejected a step after a clock event, which voids the run, and the analog clock through its bridge never caused it. The analog clock stays.
 
 Sparse solver
    ``klu`` gives the same figures as the default solver and runs the on-resistance deck 30 % faster; device bypass moved figures, so it stays off.

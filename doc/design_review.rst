@@ -3,7 +3,7 @@ Design review
 
 The plan was reviewed before design work by reviewers who saw only the requirements and the plan.
 Each row below is a case that breaks the plan, with its fix and the run that shows the fix.
-Rows R14 to R16 come from a second reading of the plan, and R17 to R21 are changes we made to the plan while building it.
+Rows R14 to R16 come from a second reading of the plan, R17 to R21 are changes we made to the plan while building it, and R22 to R27 come from a reading of the first cut together with the plan for the drawn channel.
 The status of each run is in the README's results table and in ``signoff/pending``.
 
 .. list-table::
@@ -121,3 +121,33 @@ The status of each run is in the README's results table and in ``signoff/pending
      - medium
      - Both pads use the native-Vt N+ diode. No bleed on the leg input: in the selected leg it would join rx to vbias, which carries the idle echoes.
      - ``pulse`` and ``function`` at every corner, ``isolation``
+   * - R22
+     - The whole-macro decks step about 0.13 ns from start to end, so ``pulse`` alone took 14 minutes at ff_hot and the whole run 54 to 65 minutes on 8 cores. A damped integration (xmu 0.45) cuts the steps but moves the pulse peak by 2.9 points.
+     - high
+     - The cable ladder stays as specified. The sequencer decks keep ngspice's default truncation tolerance (``set xtrtol=7``), which the XSPICE models had lowered to 1, and hold the step near 0.1 ns through each pulse. Every cure is compared figure by figure with the old integration and with a reference at half the step, within 1 % of each limit (see the design notes). The plan's 60 s for a whole-macro deck gives way to the budget of R23, because the ladder still sets a step of about 0.27 ns wherever a kick has passed, and a deck of 1 to 12 us then needs 4,000 to 20,000 steps of about 25 ms each.
+     - ``pulse`` at ff_hot three ways, and the seconds per bench of a whole run in the README
+   * - R23
+     - 30 minutes on 8 cores and 120 minutes on 2 are both about 14,400 core-seconds, and the first cut's decks with their mismatch samples need about 18,700 before the build, the flow and any extracted netlist.
+     - high
+     - A budget of 11,000 core-seconds for all simulations of a whole run, each bench's share in the README. One extracted ``pulse`` is timed as soon as the channel is drawn.
+     - the whole ``signoff run``, summed from its run folders; the extracted ``pulse`` is on the pending list
+   * - R24
+     - In an idle channel MG7P holds g7 with its gate at vss and its source at vddh, so it reads 5.500 V at the 5.5 V corners by construction, and each femtofarad of coupling from txbus into g7 adds about 20 mV.
+     - high
+     - Every 5 V device with a terminal that txbus or an element moves keeps 0.1 V to spare. Devices held statically between the rails are named in the design notes.
+     - ``pulse`` at ff_hot and fs_cold on the extracted channel; open (pending list)
+   * - R25
+     - The kit's Magic generator draws a cap_mim_m3_1 of at most 30 um a side and clamps a larger one with a single line on stderr, so the 36 um boost capacitor would be drawn at 1.82 pF against 2.62 pF in the schematic.
+     - medium
+     - Boost capacitor units of at most 30 um a side in the schematic and the layout alike, and the layout script fails on any generator message. The leaf cells stay listed so that LVS finds the channel's subcircuits.
+     - LVS of the drawn channel, ``ron`` and ``pulse`` on it; open (pending list)
+   * - R26
+     - The model is refitted at each corner on whatever netlist it is given, so a smaller boost capacitor moves the transistors and the model together, and a planted circuit fault aimed at the agreement row would not be caught.
+     - medium
+     - The model fault is aimed at a figure that the model prints and that carries the design (on-resistance or droop at the end of the longest burst), held to the specification's limit by an own goal, with its expected figure worked out before the fault is built.
+     - the model's planted fault; open (pending list)
+   * - R27
+     - Clock-tree synthesis puts a root buffer on the free-running clock, and a clkbuf_4 with its wire takes about 2.7 uA at 50 MHz and ff_hot, which with today's 3.16 uA breaks 5 uA.
+     - medium
+     - The clock tree is built on the gated clock only, the free-running root stays unbuffered, and ``power_down`` runs on the routed netlist.
+     - ``power_down`` at ss_hot and ff_hot on the routed netlist; open (pending list)
