@@ -21,6 +21,8 @@ vsel0 sel_0 0 {vdd}
 vsel1 sel_1 0 {vdd}
 vsel2 sel_2 0 0
 vreq tx_req 0 pwl(0 0 1200n 0 1200.5n {vdd} 1458n {vdd} 1458.5n 0)
+* the leg's gates switch at transmit entry, where the 1.8 V devices see their largest voltage
+xentry_limit step_limit start=1295n
 
 * pulse: 0 to 4.5 V open circuit, 38 ns between 50% points, 2 ns edges
 vpulse pulse_source 0 pulse(0 4.5 1400n 2n 2n 36n 1)

@@ -157,7 +157,37 @@ Whole-macro decks took small steps
         - 2.124
         - 33.48
 
-   Seconds are wall time with two to six other runs on the machine. The new integration lies within 0.2 % of each limit of the reference, except low_voltage_max_v, which it reads 11 mV (0.55 % of the limit) lower. That dip comes at the start of the transmit, outside the held window, so there the new tolerance reads it slightly optimistically; the row is missed either way. The old one read element_pct 1.2 points (1.3 % of the limit) high, so its figures for the pulse peak, and vds_max_v, which follows it, were slightly pessimistic. In the same way, ``function`` at tt gave tx_pct 104.24 % against 105.0 %, and ``wake`` at tt gave ready_ns 880.81 against 880.78. The ladder still sets a step of about 0.27 ns wherever it rings, and it stays as specified.
+   Seconds are wall time with two to six other runs on the machine. The new integration lies within 0.2 % of each limit of the reference, except low_voltage_max_v, which it read 11 mV (0.55 % of the limit) lower. The old one read element_pct 1.2 points (1.3 % of the limit) high, so its pulse peak, and vds_max_v, which follows it, were slightly pessimistic. In the same way, ``function`` at tt gave tx_pct 104.24 % against 105.0 %, and ``wake`` at tt gave ready_ns 880.81 against 880.78.
+
+   The largest voltage on a 1.8 V device comes from the leg's sub-ns switching at transmit entry (1301 ns) or at the release, and the first whole run with the new tolerance moved it by up to 52 mV in the abort decks. Held near 0.1 ns, the same dip still moved by 26 to 48 mV against a reference held near 0.05 ns. So the pulse and abort decks hold the step near 0.05 ns at transmit entry, from 1295 ns, and every deck with a pulse holds it there through the pulse. ``abort_pd`` then compares as below with the old integration and with the reference, trtol 1 and 0.05 ns through both windows (``signoff sim`` and plain ngspice on the same decks, 2026-12-21):
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Run
+        - ss_cold low_voltage_max_v
+        - ss_cold vgs_max_v
+        - ff_hot low_voltage_max_v
+        - ff_hot vgs_max_v
+      * - old: trtol 1
+        - 1.771
+        - 4.670
+        - 2.124
+        - 5.527
+      * - new: trtol 7, 0.05 ns at transmit entry and through the pulse
+        - 1.735
+        - 4.629
+        - 2.115
+        - 5.525
+      * - reference: trtol 1, 0.05 ns at both
+        - 1.748
+        - 4.628
+        - 2.125
+        - 5.525
+
+   The new integration reads the dip 10 to 13 mV (0.5 to 0.7 % of the limit) under the reference, and the old one read it up to 23 mV over.
+
+   The ladder still sets a step of about 0.27 ns wherever it rings, and it stays as specified.
 
 Digital clock for the sequencer decks
    A clock from XSPICE's d_osc, straight into the sequencer model, would have removed the four breakpoints a period of the analog clock. Icarus behind d_cosim then reported "time reversal in Icarus Shim VPI" when ngspice rejected a step after a clock event, which voids the run, and the analog clock through its bridge never caused it. The analog clock stays.
