@@ -78,7 +78,7 @@ The 5 V gate stress in the abort decks is over 5.5 V at the two corners with vdd
 |---|---|---|
 | tx_switch | `xschem/tx_switch.sch` | bootstrapped nfet_g5v0d10v5 switch with its cap_mim_m3_1 boost capacitor |
 | level_shifter | `xschem/level_shifter.sch` | 1.8 V to 5 V latch with 5 V input inverters on vdd and follower-driven outputs, skewed to power up low |
-| rx_leg | `xschem/rx_leg.sch` | 5 V isolation switch, element discharge and hold, 1.8 V CMOS T-switch in an isolated p-well, 250 kohm input bleed to vbias |
+| rx_leg | `xschem/rx_leg.sch` | 5 V isolation switch, element discharge and hold, 1.8 V CMOS T-switch in an isolated p-well |
 | element_pad, tx_pad | `xschem/element_pad.sch`, `xschem/tx_pad.sch` | P+/n-well and native N+/p-well diode pads, with a 60 ohm res_high_po on the element side |
 | rail_clamp | `xschem/rail_clamp.sch` | RC-triggered 5 V rail clamp |
 | bias_divider | `xschem/bias_divider.sch` | vdd/2 for idle elements, parked at vss in power-down |
