@@ -21,7 +21,7 @@ vsel0 sel_0 0 {vdd}
 vsel1 sel_1 0 {vdd}
 vsel2 sel_2 0 0
 vreq tx_req 0 pwl(0 0 1200n 0 1200.5n {vdd})
-* the leg's gates switch at transmit entry, where the 1.8 V devices see their largest voltage
+* the leg's gates switch at transmit entry, where a 1.8 V device sees its largest voltage at the hot corners
 xentry_limit step_limit start=1295n
 
 * pulse: 0 to 4.5 V open circuit, 38 ns between 50% points, 2 ns edges

@@ -17,15 +17,15 @@ Because the probe cable carries only four lines, the relay multiplexer moves fro
 
 ## Results
 
-All figures are from the schematic netlists (nothing is drawn yet), in the CI run of 2026-12-20: `.ci/run` in a fresh clone, `signoff run signoff/arkos.toml` whole, which ended SIGNOFF OPEN after 54 min on 8 cores, with a low-priority corner sweep beside it. A second CI run of the same netlists, after the review fixes of the docs, alone on the machine, printed the same table in 65 min.
+All figures are from the schematic netlists (nothing is drawn yet), in the CI run of 2026-12-21: `.ci/run` in a fresh clone, alone on the machine, `signoff run signoff/arkos.toml` whole, which ended SIGNOFF OPEN; `.ci/run` took 25.4 min on 8 cores, of which the sign-off took 25.2.
 Worst is the worst figure over the corners that the row names; a stretch row gates nothing.
 
 | Row | Limit | Worst | Corner | Status |
 |---|---|---|---|---|
 | tx_on_resistance | at most 60 ohm | 35.8 ohm | ss_hot | met |
-| tx_pulse_amplitude | at least 90 % | 104.6 % | ff_hot | met |
-| gate_source_stress | at most 5.5 V | 5.519 V | ff_hot | missed, pending |
-| drain_source_stress | at most 10.5 V | 9.78 V | fs_cold | met |
+| tx_pulse_amplitude | at least 90 % | 103.4 % | ff_hot | met |
+| gate_source_stress | at most 5.5 V | 5.533 V | fs_cold | missed, pending |
+| drain_source_stress | at most 10.5 V | 9.74 V | fs_cold | met |
 | gate_droop | at most 10 % | 0.66 % | ff_hot | met |
 | rx_bandwidth | at least 150 MHz | 163 MHz | ss_hot | met |
 | rx_bandwidth_stretch | at least 250 MHz | 163 MHz | ss_hot | missed (stretch) |
@@ -36,25 +36,51 @@ Worst is the worst figure over the corners that the row names; a stretch row gat
 | wake_boost_charge_mismatch | at most 5 % | 0 % | tt, 10 samples | met |
 | power_down_current | at most 5 uA | 3.16 uA | ff_hot | met |
 | idle_current | at most 300 uA | 49.5 uA | tt | met |
-| function_tx_typical | at least 90 % | 105.0 % | tt | met |
+| function_tx_typical | at least 90 % | 104.1 % | tt | met |
 | function_rx_typical | at least 90 % | 98.2 % | tt | met |
-| function_tx | at least 90 % | 104.6 % | ff_hot | met |
+| function_tx | at least 90 % | 103.4 % | ff_hot | met |
 | function_rx | at least 90 % | 97.0 % | ss_hot | met |
 | model_on_resistance | at most 10 % | | | not built, pending |
 | logic_bench | 0 failures | 0 | Icarus | met |
 | logic_reset | 0 unknown outputs | 0 | Icarus | met |
 | flow_setup_slow, flow_hold_slow, flow_setup_fast, flow_hold_fast, flow_routing | | | | not built, pending |
+| abort_pd, abort_reset, abort_timeout low voltage (own) | at most 1.98 V | 2.115 V | ff_hot | missed, pending |
 | powerup_switch_gate (own) | at most 0.5 V | 0.18 V | fs_cold | met |
 | powerup_clamp_release (own) | at most 5 uA | 0.78 uA | ff_hot | met |
-| abort_pd, abort_reset, abort_timeout low voltage (own) | at most 1.98 V | 2.124 V | ff_hot | missed, pending |
 
-The time of each deck at one corner in that run, with eight decks sharing the cores: ron 30 to 34 s, rx_bandwidth and isolation 6 to 13 s, idle 9 s, droop 105 s, powerup 140 to 165 s, wake 250 to 300 s, power_down 290 to 305 s, abort_pd and abort_reset 435 to 495 s, pulse 830 to 865 s, function 960 to 1040 s, abort_timeout 1340 to 1370 s (in the second run pulse 890 to 935 s, function 1310 to 1450 s, abort_timeout 1675 to 1710 s, close to the 30 min that signoff allows one run).
-The whole-macro decks are far over the 60 s of the plan (see the design notes), and the whole run is over the 30 min aim; both are on the pending list.
+The sequencer decks run with ngspice's default truncation tolerance and hold the time step near 0.05 ns at transmit entry and through the pulse (see the design notes). Against the first cut's integration this moved the pulse peak from 104.6 % to 103.4 % at ff_hot, closer to a finer reference, and the largest 1.8 V device voltage in the abort decks by 4 to 36 mV.
 ARKOS has no feedback amplifier and no self-biased block: vbias comes from a switched resistor divider.
+
+### Run cost
+
+Each run is one ngspice thread, so its time from deck to closed log in its run folder is its core time, here with up to eight runs sharing the cores.
+The plan's budget for all simulations of a whole run is 11,000 core-seconds, against the 14,400 that 30 minutes on 8 cores or CI's 120 minutes on 2 would give.
+
+| Bench | Runs | Seconds a run | Core-seconds |
+|---|---|---|---|
+| function | 5 | 477 to 523 | 2,530 |
+| pulse | 5 | 454 to 485 | 2,334 |
+| wake (5 corners, 10 mismatch samples) | 15 | 112 to 134 | 1,792 |
+| abort_timeout | 2 | 789 to 804 | 1,593 |
+| abort_pd | 2 | 309 to 336 | 645 |
+| abort_reset | 2 | 297 to 322 | 619 |
+| power_down | 2 | 220 to 227 | 447 |
+| powerup | 2 | 126 to 138 | 264 |
+| droop | 2 | 90 to 93 | 183 |
+| ron | 5 | 31 to 35 | 161 |
+| rx_bandwidth | 5 | 5 to 11 | 43 |
+| isolation | 5 | 6 to 11 | 41 |
+| idle | 1 | 9 | 9 |
+| all simulations | 53 | | 10,661 |
+
+The logic and reset benches run in Icarus in a few seconds and are not counted.
+
+The first cut took 54 and 65 minutes on 8 cores for the same run, about 19,000 core-seconds.
+We have not run it on a 2-core machine. At 10,661 core-seconds the simulations would take about 90 minutes there if each run took as long as it did here, which is within CI's 120 but not by much; the runs here shared the memory of eight busy cores, so we expect them to be somewhat faster there.
 
 ### Corner sweep outside CI
 
-Rows that name fewer corners were also run at all five corners by `make corners` on 2026-12-20 (schematic), at low priority beside CI. Its droop runs and three of its power_down runs were starved of CPU and reached signoff's 30 min time-out, so those figures come from the CI run (ss_hot, ff_hot) and from a `signoff sim` rerun of droop and power_down (tt, ss_cold, fs_cold).
+Rows that name fewer corners were also run at all five corners by `make corners` on 2026-12-21, alone on the machine. The abort decks were run again at tt, ss_cold and fs_cold after the step was held at transmit entry; their ss_hot and ff_hot figures come from the CI run.
 
 | Deck, figure | tt | ss_hot | ss_cold | ff_hot | fs_cold |
 |---|---|---|---|---|---|
@@ -63,12 +89,12 @@ Rows that name fewer corners were also run at all five corners by `make corners`
 | power_down, current_ua (uA) | 1.36 | 1.43 | 1.13 | 3.16 | 1.20 |
 | powerup, gate_max_v (V) | 0.13 | 0.093 | 0.16 | 0.072 | 0.18 |
 | powerup, vddh_settled_ua (uA) | 0.009 | 0.18 | 0.005 | 0.78 | 0.008 |
-| abort_pd, low_voltage_max_v (V) | 1.921 | 1.726 | 1.771 | 2.124 | 1.756 |
-| abort_reset, low_voltage_max_v (V) | 1.921 | 1.726 | 1.750 | 2.124 | 1.756 |
-| abort_timeout, low_voltage_max_v (V) | 1.924 | 1.726 | 1.758 | 2.124 | 1.756 |
-| abort_pd, vgs_max_v (V) | 5.027 | 4.694 | 4.670 | 5.527 | 5.521 |
-| abort_reset, vgs_max_v (V) | 5.044 | 4.694 | 4.670 | 5.557 | 5.547 |
-| abort_timeout, vgs_max_v (V) | 5.029 | 4.690 | 4.665 | 5.530 | 5.526 |
+| abort_pd, low_voltage_max_v (V) | 1.926 | 1.730 | 1.735 | 2.115 | 1.765 |
+| abort_reset, low_voltage_max_v (V) | 1.926 | 1.730 | 1.735 | 2.115 | 1.765 |
+| abort_timeout, low_voltage_max_v (V) | 1.926 | 1.730 | 1.738 | 2.115 | 1.765 |
+| abort_pd, vgs_max_v (V) | 5.024 | 4.652 | 4.629 | 5.525 | 5.519 |
+| abort_reset, vgs_max_v (V) | 5.045 | 4.652 | 4.629 | 5.557 | 5.547 |
+| abort_timeout, vgs_max_v (V) | 5.026 | 4.652 | 4.629 | 5.527 | 5.524 |
 
 The 5 V gate stress in the abort decks is over 5.5 V at the two corners with vddh at 5.5 V, as in `pulse`; it is the same open item.
 
@@ -101,7 +127,7 @@ It also needs ngspice 45 with d_cosim, xschem, Icarus Verilog 13, Yosys with rea
 ```
 make                                   # netlists, sequencer, synthesis, save lists
 make test                              # the test command: builds, then pytest
-signoff run signoff/arkos.toml         # the whole sign-off, 54 to 65 minutes on 8 cores
+signoff run signoff/arkos.toml         # the whole sign-off, about 25 minutes on 8 cores
 signoff sim signoff/arkos.toml pulse --corner tt   # one bench at one corner while designing
 ```
 
