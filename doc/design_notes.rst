@@ -118,8 +118,8 @@ Maximum time step
    Every transient gives its own maximum step.
 
 Whole-macro decks took small steps
-   The whole-macro decks advanced about 0.13 ns a step from start to end, and a trtol option changed nothing. ngspice lowers trtol from 7 to 1 for the whole circuit as soon as any XSPICE model is in it, and says so only in the log ("Reducing trtol to 1 for xspice 'A' devices"), so every deck with the sequencer ran at a seventh of the usual truncation tolerance. What it then resolves is the cable ladder's top modes, at 400 to 417 MHz just under the ladder's 422 MHz cutoff, which the pulser's 50 ohm hardly damps. After the 13 mV kick at txin when the eight channels wake, they still ring at 50 uV a microsecond later (time constant about 400 ns).
-   The sequencer decks now set ``xtrtol=7``, the default of every other deck. With that alone the pulse peak read 108.2 % at ff_hot against 104.6 % before, because truncation-error control follows the ringing's phase poorly: on the ladder alone, with a linear load, it put the peak 1.6 % high at trtol 1 and 6.8 % high at 7. So each pulse deck also holds the step near 0.1 ns for 80 ns from the pulse (``benches/lib/step_limit.spice``). The table compares three runs of the ``pulse`` deck at ff_hot, as ``signoff sim`` writes it, in plain ngspice side by side on this machine on 2026-12-21: the old integration, the new one, and a reference with trtol 1 and the step held near 0.05 ns.
+   The whole-macro decks advanced about 0.13 ns a step from start to end, and a trtol option changed nothing. ngspice lowers trtol from 7 to 1 for the whole circuit as soon as any XSPICE model is in it, and says so only in the log ("Reducing trtol to 1 for xspice 'A' devices"), so every deck with the sequencer ran at a seventh of the usual truncation tolerance. What it then resolves is the cable ladder's top modes, at 400 to 417 MHz just under the ladder's 422 MHz cutoff (an AC run of the cable alone), which the pulser's 50 ohm hardly damps. In the wake deck at tt, run with the cable's nodes saved, the 13 mV kick at txin when the eight channels wake still rang at 50 uV a microsecond later, with a time constant of about 400 ns.
+   The sequencer decks now set ``xtrtol=7``, the default of every other deck. With that alone the pulse peak read 108.2 % at ff_hot against 104.6 % before, because truncation-error control follows the ringing's phase poorly: in plain ngspice, with the ladder driven from 50 ohm into 3 pF, 35 ohm and one element, it put the peak 1.6 % high at trtol 1 and 6.8 % high at 7, against a run with a 0.01 ns step. So each pulse deck also holds the step near 0.1 ns for 80 ns from the pulse (``benches/lib/step_limit.spice``). The table compares three runs of the ``pulse`` deck at ff_hot, as ``signoff sim`` writes it, in plain ngspice side by side on this machine on 2026-12-21: the old integration, the new one, and a reference with trtol 1 and the step held near 0.05 ns.
 
    .. list-table::
       :header-rows: 1

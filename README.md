@@ -75,7 +75,7 @@ The plan's budget for all simulations of a whole run is 11,000 core-seconds, aga
 
 The logic and reset benches run in Icarus in a few seconds and are not counted.
 
-The first cut took 54 and 65 minutes on 8 cores for the same run, about 19,000 core-seconds.
+The first cut took 54 and 65 minutes on 8 cores for the same run, and about 19,000 core-seconds, summed from the seconds per deck that this README gave then.
 We have not run it on a 2-core machine. At 10,661 core-seconds the simulations would take about 90 minutes there if each run took as long as it did here, which is within CI's 120 but not by much; the runs here shared the memory of eight busy cores, so we expect them to be somewhat faster there.
 
 ### Corner sweep outside CI
