@@ -119,7 +119,7 @@ Maximum time step
 
 Whole-macro decks took small steps
    The whole-macro decks advanced about 0.13 ns a step from start to end, and a trtol option changed nothing. ngspice lowers trtol from 7 to 1 for the whole circuit as soon as any XSPICE model is in it, and says so only in the log ("Reducing trtol to 1 for xspice 'A' devices"), so every deck with the sequencer ran at a seventh of the usual truncation tolerance. What it then resolves is the cable ladder's top modes, at 400 to 417 MHz just under the ladder's 422 MHz cutoff (an AC run of the cable alone), which the pulser's 50 ohm hardly damps. In the wake deck at tt, run with the cable's nodes saved, the 13 mV kick at txin when the eight channels wake still rang at 50 uV a microsecond later, with a time constant of about 400 ns.
-   The sequencer decks now set ``xtrtol=7``, the default of every other deck. With that alone the pulse peak read 108.2 % at ff_hot against 104.6 % before, because truncation-error control follows the ringing's phase poorly: in plain ngspice, with the ladder driven from 50 ohm into 3 pF, 35 ohm and one element, it put the peak 1.6 % high at trtol 1 and 6.8 % high at 7, against a run with a 0.01 ns step. So each pulse deck also holds the step near 0.1 ns for 80 ns from the pulse (``benches/lib/step_limit.spice``). The table compares three runs of the ``pulse`` deck at ff_hot, as ``signoff sim`` writes it, in plain ngspice side by side on this machine on 2026-12-21: the old integration, the new one, and a reference with trtol 1 and the step held near 0.05 ns.
+   The sequencer decks now set ``xtrtol=7``, the default of every other deck. With that alone the pulse peak read 108.2 % at ff_hot against 104.6 % before, because truncation-error control follows the ringing's phase poorly: in plain ngspice, with the ladder driven from 50 ohm into 3 pF, 35 ohm and one element, it put the peak 1.6 % high at trtol 1 and 6.8 % high at 7, against a run with a 0.01 ns step. So each pulse deck also holds the step near 0.1 ns for 80 ns from the pulse (``benches/lib/step_limit.spice``). The table compares three runs of the ``pulse`` deck at ff_hot, as ``signoff sim`` writes it, in plain ngspice side by side on this machine on 2026-12-21: the old integration, the new one, and a reference with trtol 1 and the same 2.8 GHz window as the decks now use, which at trtol 1 holds the step near 0.02 ns.
 
    .. list-table::
       :header-rows: 1
@@ -148,7 +148,7 @@ Whole-macro decks took small steps
         - 9.554
         - 2.113
         - 33.68
-      * - reference: trtol 1, 0.05 ns through the pulse
+      * - reference: trtol 1, 0.02 ns through the pulse
         - 28,235
         - 872
         - 103.39
@@ -159,7 +159,7 @@ Whole-macro decks took small steps
 
    Seconds are wall time with two to six other runs on the machine. The new integration lies within 0.2 % of each limit of the reference, except low_voltage_max_v, which it read 11 mV (0.55 % of the limit) lower. The old one read element_pct 1.2 points (1.3 % of the limit) high, so its pulse peak, and vds_max_v, which follows it, were slightly pessimistic. In the same way, ``function`` at tt gave tx_pct 104.24 % against 105.0 %, and ``wake`` at tt gave ready_ns 880.81 against 880.78.
 
-   The largest voltage on a 1.8 V device comes from the leg's sub-ns switching at transmit entry (1301 ns) or at the release, and the new tolerance moved it by up to 52 mV in the abort decks (``make corners``, abort_timeout at ss_cold). Held near 0.1 ns, the same dip still moved by 26 to 48 mV against a reference held near 0.05 ns. So the pulse and abort decks hold the step near 0.05 ns at transmit entry, from 1295 ns, and every deck with a pulse holds it there through the pulse. ``abort_pd`` then compares as below with the old integration and with the reference, trtol 1 and 0.05 ns through both windows (``signoff sim`` and plain ngspice on the same decks, 2026-12-21):
+   The largest voltage on a 1.8 V device comes from the leg's sub-ns switching at transmit entry (1301 ns) or at the release, and the new tolerance moved it by up to 52 mV in the abort decks (``make corners``, abort_timeout at ss_cold). Held near 0.1 ns, the same dip still moved by 26 to 48 mV against a reference held near 0.02 ns. So the pulse and abort decks hold the step near 0.05 ns at transmit entry, from 1295 ns, and every deck with a pulse holds it there through the pulse. ``abort_pd`` then compares as below with the old integration and with the reference, trtol 1 and 0.02 ns through both windows (``signoff sim`` and plain ngspice on the same decks, 2026-12-21):
 
    .. list-table::
       :header-rows: 1
@@ -179,13 +179,13 @@ Whole-macro decks took small steps
         - 4.629
         - 2.115
         - 5.525
-      * - reference: trtol 1, 0.05 ns at both
+      * - reference: trtol 1, 0.02 ns at both
         - 1.748
         - 4.628
         - 2.125
         - 5.525
 
-   The new integration reads the dip 10 to 13 mV (0.5 to 0.7 % of the limit) under the reference, and the old one read it up to 23 mV over. Outside the held windows the default tolerance still leaves about 20 mV of spread on such sub-ns peaks: in the two CI runs of 2026-12-21, before and after the window at transmit entry, the selected MG7P at fs_cold read at most 5.512 V and then 5.533 V at the release, 80 ns after the pulse. That is under 1 % of its limit, and the row is open either way. With the pulse window at 0.05 ns, as the decks now stand, the CI run gives element_pct 103.42 % at ff_hot, against 103.39 % for the reference of the first table.
+   The new integration reads the dip 10 to 13 mV (0.5 to 0.7 % of the limit) under the reference, and the old one read it up to 23 mV over. Outside the held windows the default tolerance still leaves about 20 mV of spread on such sub-ns peaks: in the two CI runs of 2026-12-21, before and after the window at transmit entry, the selected MG7P at fs_cold read at most 5.512 V and then 5.533 V at the release, 80 ns after the pulse. That is under 1 % of its limit, and the row is open either way. With the pulse window at 0.05 ns, as the decks now stand, the CI run gives element_pct 103.42 % at ff_hot, against 103.39 % for the reference of the first table, and function's tx_pct 104.08 % at tt. The steps in the saved runs bear out the held values: a median of 0.094 ns through the pulse with the 1.4 GHz window at trtol 7, 0.047 ns with the 2.8 GHz one, and 0.020 ns for the references.
 
    The ladder still sets a step of about 0.27 ns wherever it rings, and it stays as specified.
 

@@ -124,7 +124,7 @@ The status of each run is in the README's results table and in ``signoff/pending
    * - R22
      - The whole-macro decks step about 0.13 ns from start to end, so ``pulse`` alone took 14 minutes at ff_hot and the whole run 54 to 65 minutes on 8 cores. A damped integration (xmu 0.45) cuts the steps but moves the pulse peak by 2.9 points.
      - high
-     - The cable ladder stays as specified. The sequencer decks keep ngspice's default truncation tolerance (``set xtrtol=7``), which the XSPICE models had lowered to 1, and hold the step near 0.1 ns through each pulse. Every cure is compared figure by figure with the old integration and with a reference at half the step, within 1 % of each limit (see the design notes). The plan's 60 s for a whole-macro deck gives way to the budget of R23, because the ladder still sets a step of about 0.27 ns wherever a kick has passed, and a deck of 1 to 12 us then needs 4,000 to 20,000 steps of about 25 ms each.
+     - The cable ladder stays as specified. The sequencer decks keep ngspice's default truncation tolerance (``set xtrtol=7``), which the XSPICE models had lowered to 1, and hold the step near 0.05 ns at transmit entry and through each pulse. Every cure is compared figure by figure with the old integration and with a reference at trtol 1 and about 0.02 ns, and lies within 1 % of each limit of the reference (see the design notes). The plan's 60 s for a whole-macro deck gives way to the budget of R23, because the ladder still sets a step of about 0.27 ns wherever a kick has passed, and a deck of 1 to 12 us then needs 4,000 to 20,000 steps of about 25 ms each.
      - ``pulse`` at ff_hot three ways, and the seconds per bench of a whole run in the README
    * - R23
      - 30 minutes on 8 cores and 120 minutes on 2 are both about 14,400 core-seconds, and the first cut's decks with their mismatch samples need about 18,700 before the build, the flow and any extracted netlist.

@@ -17,7 +17,7 @@ Because the probe cable carries only four lines, the relay multiplexer moves fro
 
 ## Results
 
-All figures are from the schematic netlists (nothing is drawn yet), in the CI run of 2026-12-21: `.ci/run` in a fresh clone, alone on the machine, `signoff run signoff/arkos.toml` whole, which ended SIGNOFF OPEN; `.ci/run` took 25.4 min on 8 cores, of which the sign-off took 25.2.
+All figures are from the schematic netlists (nothing is drawn yet), in the last of three CI runs of 2026-12-21, on commit f56a1a5: `.ci/run` in a fresh clone with an empty HOME, alone on the machine, `signoff run signoff/arkos.toml` whole, which ended SIGNOFF OPEN; `.ci/run` took 25.4 min on 8 cores, of which the sign-off took 25.2.
 Worst is the worst figure over the corners that the row names; a stretch row gates nothing.
 
 | Row | Limit | Worst | Corner | Status |
@@ -48,7 +48,7 @@ Worst is the worst figure over the corners that the row names; a stretch row gat
 | powerup_switch_gate (own) | at most 0.5 V | 0.18 V | fs_cold | met |
 | powerup_clamp_release (own) | at most 5 uA | 0.78 uA | ff_hot | met |
 
-The sequencer decks run with ngspice's default truncation tolerance and hold the time step near 0.05 ns at transmit entry and through the pulse (see the design notes). Against the first cut's integration this moved the pulse peak from 104.6 % to 103.4 % at ff_hot, closer to a finer reference, and the largest 1.8 V device voltage in the abort decks by 4 to 36 mV.
+The sequencer decks run with ngspice's default truncation tolerance and hold the time step near 0.05 ns at transmit entry and through the pulse (see the design notes). Against the first cut's integration this moved the pulse peak from 104.6 % to 103.4 % at ff_hot, closer to a finer reference, and the largest 1.8 V device voltage in the abort decks by 2 to 36 mV.
 ARKOS has no feedback amplifier and no self-biased block: vbias comes from a switched resistor divider.
 
 ### Run cost
