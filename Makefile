@@ -4,12 +4,13 @@ PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 SHELL := /bin/bash
 PYTHON ?= python3
+PYTHON_EXE ?= python3
 CELLS := tx_switch level_shifter rx_leg element_pad tx_pad rail_clamp bias_divider
 BUILD := build
 
-.PHONY: all xschem rtl synth benches test corners clean
+.PHONY: all deps xschem rtl synth benches layout pex test signoff corners crossed clean
 
-all: xschem rtl synth benches
+all: xschem rtl synth layout pex benches
 
 # leaf cells from xschem
 xschem: $(CELLS:%=$(BUILD)/xschem/%.spice)
@@ -37,19 +38,63 @@ $(BUILD)/synth/arkos_sequencer.v: synth/arkos_sequencer.tcl $(RTL)
 $(BUILD)/synth/arkos_sequencer.spice: $(BUILD)/synth/arkos_sequencer.v scripts/verilog_to_spice.py
 	$(PYTHON) scripts/verilog_to_spice.py $< $@
 
+# drawn channel: the leaf scripts, then the channel above them; any line on stderr fails,
+# because the kit's generators report a clamped size only there
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUT_CELLS := level_shifter tx_switch element_pad rx_leg channel
+layout: $(BUILD)/layout/channel.gds
+
+$(BUILD)/layout/channel.gds: layout/draw.tcl layout/shapes.tcl $(LAYOUT_CELLS:%=layout/%.tcl)
+	@mkdir -p $(dir $@)
+	@rm -f $@
+	CELLS="$(LAYOUT_CELLS)" GDS=$@ magic -dnull -noconsole -rcfile $(MAGICRC) layout/draw.tcl \
+		> $(BUILD)/layout/magic.log 2> $(BUILD)/layout/magic.err
+	@if [ -s $(BUILD)/layout/magic.err ]; then cat $(BUILD)/layout/magic.err >&2; rm -f $@; exit 1; fi
+	@test -s $@
+
+# the channel's netlist for simulation: Magic's extraction with rs_int=0 on its kit diodes,
+# made with pex set empty, since the configuration names the file that this writes
+pex: $(BUILD)/pex/channel.spice
+
+$(BUILD)/extracted/channel.spice: $(BUILD)/layout/channel.gds spice/channel.spice $(CELLS:%=$(BUILD)/xschem/%.spice)
+	signoff extract signoff/channel.toml channel -D pex= -j 1 --out $(BUILD)/extract
+
+$(BUILD)/pex/channel.spice: $(BUILD)/extracted/channel.spice arkos/extracted.py
+	$(PYTHON) -m arkos.extracted $< $@
+
+doc/channel_layout.png: $(BUILD)/layout/channel.gds scripts/plot_layout.py
+	$(PYTHON_EXE) scripts/plot_layout.py $< channel $@ --width 900 --height 440
+
 # nodes that the transmit benches save
 benches: $(BUILD)/benches/transmit_saves.spice
 
-$(BUILD)/benches/transmit_saves.spice: benches/lib/whole_macro.spice spice/arkos.spice spice/channel.spice benches/lib/fixture.spice benches/lib/sequencer_cosim.spice $(CELLS:%=$(BUILD)/xschem/%.spice) arkos/saves.py arkos/netlist.py
+$(BUILD)/benches/transmit_saves.spice: benches/lib/whole_macro.spice spice/arkos.spice $(BUILD)/pex/channel.spice benches/lib/fixture.spice benches/lib/sequencer_cosim.spice $(CELLS:%=$(BUILD)/xschem/%.spice) arkos/saves.py arkos/netlist.py
 	$(PYTHON) -m arkos.saves $@ $(filter %.spice,$^)
 
-test: all
+# Python packages of the measurement code and its tests
+deps:
+	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
+
+test: deps all
 	$(PYTHON) -m pytest -q tests
+
+# both configurations run whole, whatever the first one's verdict
+signoff: deps all
+	status=0; \
+	signoff run signoff/arkos.toml || status=$$?; \
+	signoff run signoff/channel.toml || status=$$?; \
+	exit $$status
 
 # Benches whose rows name fewer corners, run at all five outside CI; the README keeps the last results
 FEWER_CORNERS := droop idle power_down powerup abort_pd abort_reset abort_timeout
 corners: all
 	set -o pipefail; signoff sim signoff/arkos.toml $(FEWER_CORNERS) --corner tt,ss_hot,ss_cold,ff_hot,fs_cold | tee $(BUILD)/corners.log
+
+# Each block's shortest bench at the crossings of the specification's ranges, outside CI
+CROSSED_BENCHES := ron droop rx_bandwidth isolation leg_select idle powerup_channel wake
+CROSSINGS := ss_cold_high,ff_hot_low,ss_hot_low_rc,ff_hot_high_rc,fs_cold_low_rc
+crossed: all
+	set -o pipefail; signoff sim signoff/crossed.toml $(CROSSED_BENCHES) --corner $(CROSSINGS) --samples 0 | tee $(BUILD)/crossed.log
 
 clean:
 	rm -rf $(BUILD)

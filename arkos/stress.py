@@ -18,6 +18,7 @@ class Stress:
     vgs_time: float
     vds: float
     vds_time: float
+    terminals: tuple = ()
 
     @property
     def ratio(self):
@@ -49,7 +50,7 @@ def five_volt(devices, plot, start, stop):
         drain, gate, source = (plot.voltage(node)[inside].real for node in device.nodes[:3])
         vgs, vgs_time = _peak(np.abs(gate_source(device.model, drain, gate, source)), time[inside])
         vds, vds_time = _peak(np.abs(drain - source), time[inside])
-        found.append(Stress(device.path, vgs, vgs_time, vds, vds_time))
+        found.append(Stress(device.path, vgs, vgs_time, vds, vds_time, tuple(device.nodes[:3])))
     if not found:
         raise ValueError("the netlist holds no 5 V device")
     return sorted(found, key=lambda item: item.ratio, reverse=True)

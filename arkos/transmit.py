@@ -53,7 +53,9 @@ def measure(folder, raw_name, until_end=False):
         figures["rx_move_mv"] = 1e3 * waves.largest_move(time, plot.voltage("rx").real, request, stop)
     notes = [f"channel {channel}, window {request * 1e9:.1f} ns to {stop * 1e9:.1f} ns, {len(ranked)} devices of 5 V"]
     for rank, item in enumerate(ranked[:5], 1):
-        notes.append(f"stressed {rank}: {item.device} vgs {item.vgs:.3f} V at {item.vgs_time * 1e9:.1f} ns,"
+        # extracted devices are numbered, so the terminals name the device
+        notes.append(f"stressed {rank}: {item.device} ({' '.join(item.terminals)})"
+                     f" vgs {item.vgs:.3f} V at {item.vgs_time * 1e9:.1f} ns,"
                      f" vds {item.vds:.3f} V at {item.vds_time * 1e9:.1f} ns")
     notes.append(f"highest 1.8 V device: {low_device} {low:.3f} V at {low_time * 1e9:.1f} ns")
     return figures, notes

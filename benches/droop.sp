@@ -32,9 +32,9 @@ rtx txin tx_drive 50
 xload rx receive_load
 
 .control
-save v(xdut.xchannel_7.xswitch.gate) v(xdut.txbus_7) v(el_7)
+save v(xdut.xchannel_7.xswitch_gate) v(xdut.txbus_7) v(el_7)
 tran 5n 21.6u 0 50n
-let vgs = v(xdut.xchannel_7.xswitch.gate) - min(v(xdut.txbus_7), v(el_7))
+let vgs = v(xdut.xchannel_7.xswitch_gate) - min(v(xdut.txbus_7), v(el_7))
 meas tran start_0v find vgs at=620n
 meas tran end_0v find vgs at=10520n
 meas tran start_4v5 find vgs at=11500n

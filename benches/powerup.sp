@@ -92,23 +92,23 @@ xcable cable_near txin cable
 xload rx receive_load
 
 .control
-save i(vvddh) v(xdut.xchannel_0.xswitch.gate) v(el_0) v(xdut.xchannel_1.xswitch.gate) v(el_1) v(xdut.xchannel_2.xswitch.gate) v(el_2) v(xdut.xchannel_3.xswitch.gate) v(el_3) v(xdut.xchannel_4.xswitch.gate) v(el_4) v(xdut.xchannel_5.xswitch.gate) v(el_5) v(xdut.xchannel_6.xswitch.gate) v(el_6) v(xdut.xchannel_7.xswitch.gate) v(el_7)
+save i(vvddh) v(xdut.xchannel_0.xswitch_gate) v(el_0) v(xdut.xchannel_1.xswitch_gate) v(el_1) v(xdut.xchannel_2.xswitch_gate) v(el_2) v(xdut.xchannel_3.xswitch_gate) v(el_3) v(xdut.xchannel_4.xswitch_gate) v(el_4) v(xdut.xchannel_5.xswitch_gate) v(el_5) v(xdut.xchannel_6.xswitch_gate) v(el_6) v(xdut.xchannel_7.xswitch_gate) v(el_7)
 tran 5n 90u 0 50n
-meas tran gate_0 max v(xdut.xchannel_0.xswitch.gate) from=0 to=90u
+meas tran gate_0 max v(xdut.xchannel_0.xswitch_gate) from=0 to=90u
 meas tran element_0 max v(el_0) from=0 to=90u
-meas tran gate_1 max v(xdut.xchannel_1.xswitch.gate) from=0 to=90u
+meas tran gate_1 max v(xdut.xchannel_1.xswitch_gate) from=0 to=90u
 meas tran element_1 max v(el_1) from=0 to=90u
-meas tran gate_2 max v(xdut.xchannel_2.xswitch.gate) from=0 to=90u
+meas tran gate_2 max v(xdut.xchannel_2.xswitch_gate) from=0 to=90u
 meas tran element_2 max v(el_2) from=0 to=90u
-meas tran gate_3 max v(xdut.xchannel_3.xswitch.gate) from=0 to=90u
+meas tran gate_3 max v(xdut.xchannel_3.xswitch_gate) from=0 to=90u
 meas tran element_3 max v(el_3) from=0 to=90u
-meas tran gate_4 max v(xdut.xchannel_4.xswitch.gate) from=0 to=90u
+meas tran gate_4 max v(xdut.xchannel_4.xswitch_gate) from=0 to=90u
 meas tran element_4 max v(el_4) from=0 to=90u
-meas tran gate_5 max v(xdut.xchannel_5.xswitch.gate) from=0 to=90u
+meas tran gate_5 max v(xdut.xchannel_5.xswitch_gate) from=0 to=90u
 meas tran element_5 max v(el_5) from=0 to=90u
-meas tran gate_6 max v(xdut.xchannel_6.xswitch.gate) from=0 to=90u
+meas tran gate_6 max v(xdut.xchannel_6.xswitch_gate) from=0 to=90u
 meas tran element_6 max v(el_6) from=0 to=90u
-meas tran gate_7 max v(xdut.xchannel_7.xswitch.gate) from=0 to=90u
+meas tran gate_7 max v(xdut.xchannel_7.xswitch_gate) from=0 to=90u
 meas tran element_7 max v(el_7) from=0 to=90u
 let gate_max_v = max(max(max(max(max(max(max(gate_0, gate_1), gate_2), gate_3), gate_4), gate_5), gate_6), gate_7)
 let element_max_v = max(max(max(max(max(max(max(element_0, element_1), element_2), element_3), element_4), element_5), element_6), element_7)

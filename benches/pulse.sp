@@ -28,6 +28,10 @@ xentry_limit step_limit start=1295n
 vpulse pulse_source 0 pulse(0 4.5 1400n 2n 2n 36n 1)
 xstep_limit step_limit start=1399n
 
+* the leg switches again at the return to receive, near 2561 ns: at the cable's 0.27 ns step the
+* shunt driver's peak read 2.23 V there at ff_hot, and 2.05 V with the step held
+xreturn_limit step_limit start=2535n
+
 * no echoes
 vecho_0 echo_0 0 0
 vecho_1 echo_1 0 0

@@ -35,26 +35,26 @@ vecho_7 echo_7 0 0
 * ngspice lowers trtol from 7 to 1 for the whole circuit once an XSPICE model is in it;
 * its models here are digital and its bridges only ramp, so we keep the default of the other decks
 set xtrtol=7
-save v(ready) v(vddh) v(xdut.xchannel_0.xswitch.top) v(xdut.xchannel_0.xswitch.bot) v(xdut.xchannel_1.xswitch.top) v(xdut.xchannel_1.xswitch.bot) v(xdut.xchannel_2.xswitch.top) v(xdut.xchannel_2.xswitch.bot) v(xdut.xchannel_3.xswitch.top) v(xdut.xchannel_3.xswitch.bot) v(xdut.xchannel_4.xswitch.top) v(xdut.xchannel_4.xswitch.bot) v(xdut.xchannel_5.xswitch.top) v(xdut.xchannel_5.xswitch.bot) v(xdut.xchannel_6.xswitch.top) v(xdut.xchannel_6.xswitch.bot) v(xdut.xchannel_7.xswitch.top) v(xdut.xchannel_7.xswitch.bot)
+save v(ready) v(vddh) v(xdut.xchannel_0.xswitch_top) v(xdut.xchannel_0.xswitch_bot) v(xdut.xchannel_1.xswitch_top) v(xdut.xchannel_1.xswitch_bot) v(xdut.xchannel_2.xswitch_top) v(xdut.xchannel_2.xswitch_bot) v(xdut.xchannel_3.xswitch_top) v(xdut.xchannel_3.xswitch_bot) v(xdut.xchannel_4.xswitch_top) v(xdut.xchannel_4.xswitch_bot) v(xdut.xchannel_5.xswitch_top) v(xdut.xchannel_5.xswitch_bot) v(xdut.xchannel_6.xswitch_top) v(xdut.xchannel_6.xswitch_bot) v(xdut.xchannel_7.xswitch_top) v(xdut.xchannel_7.xswitch_bot)
 tran 0.1n 1.1u 0 1n
 meas tran ready_time when v(ready)=0.9 rise=1
 let ready_ns = (ready_time - 80.25n) * 1e9
 meas tran supply find v(vddh) at=ready_time
-let charge_0 = v(xdut.xchannel_0.xswitch.top) - v(xdut.xchannel_0.xswitch.bot)
+let charge_0 = v(xdut.xchannel_0.xswitch_top) - v(xdut.xchannel_0.xswitch_bot)
 meas tran cap_0 find charge_0 at=ready_time
-let charge_1 = v(xdut.xchannel_1.xswitch.top) - v(xdut.xchannel_1.xswitch.bot)
+let charge_1 = v(xdut.xchannel_1.xswitch_top) - v(xdut.xchannel_1.xswitch_bot)
 meas tran cap_1 find charge_1 at=ready_time
-let charge_2 = v(xdut.xchannel_2.xswitch.top) - v(xdut.xchannel_2.xswitch.bot)
+let charge_2 = v(xdut.xchannel_2.xswitch_top) - v(xdut.xchannel_2.xswitch_bot)
 meas tran cap_2 find charge_2 at=ready_time
-let charge_3 = v(xdut.xchannel_3.xswitch.top) - v(xdut.xchannel_3.xswitch.bot)
+let charge_3 = v(xdut.xchannel_3.xswitch_top) - v(xdut.xchannel_3.xswitch_bot)
 meas tran cap_3 find charge_3 at=ready_time
-let charge_4 = v(xdut.xchannel_4.xswitch.top) - v(xdut.xchannel_4.xswitch.bot)
+let charge_4 = v(xdut.xchannel_4.xswitch_top) - v(xdut.xchannel_4.xswitch_bot)
 meas tran cap_4 find charge_4 at=ready_time
-let charge_5 = v(xdut.xchannel_5.xswitch.top) - v(xdut.xchannel_5.xswitch.bot)
+let charge_5 = v(xdut.xchannel_5.xswitch_top) - v(xdut.xchannel_5.xswitch_bot)
 meas tran cap_5 find charge_5 at=ready_time
-let charge_6 = v(xdut.xchannel_6.xswitch.top) - v(xdut.xchannel_6.xswitch.bot)
+let charge_6 = v(xdut.xchannel_6.xswitch_top) - v(xdut.xchannel_6.xswitch_bot)
 meas tran cap_6 find charge_6 at=ready_time
-let charge_7 = v(xdut.xchannel_7.xswitch.top) - v(xdut.xchannel_7.xswitch.bot)
+let charge_7 = v(xdut.xchannel_7.xswitch_top) - v(xdut.xchannel_7.xswitch_bot)
 meas tran cap_7 find charge_7 at=ready_time
 let lowest = min(min(min(min(min(min(min(cap_0, cap_1), cap_2), cap_3), cap_4), cap_5), cap_6), cap_7)
 let cap_error_pct = 100 * (supply - lowest) / supply

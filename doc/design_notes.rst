@@ -18,12 +18,21 @@ Charge-path gate decayed slowly through its diodes
    The next version pulled the charge-path gate down through two long diode-connected devices to one diode above vss. Coming out of power-down the node started high and decayed through the diodes at near zero current, so after 1 us it still sat at 1.6 V, and in the whole macro it rang at about 400 MHz in ngspice, which doubled the time points of the tt and ff_hot runs.
    The pull-down now goes to vdd, which gives the charge-path PMOS vddh - vdd of gate drive (2.5 to 3.9 V over the supply ranges, so at least 1.6 V under the 5.5 V limit), and settles at once.
 
-Idle bottom plates follow txbus (open)
-   Since the charge-path gate pg sits at vdd in precharge, MBT3 (gated by pg) can conduct in every idle channel while another channel transmits, and the boost capacitor's bottom plate sits at about 0.46 V instead of vss. We read this from the node voltages of the ff_hot pulse run; its device currents were not saved. On the pulse's falling edge the top plate dips by 0.5 V, and as it recovers it lifts g7 19 mV over vddh, which puts 5.52 V on MG7P at vddh 5.5 V. MBT3 needs a gate that stays low in precharge without putting 5.5 V on another device; this is not done yet, and the row is on the pending list.
+Idle bottom plates followed txbus
+   With MBT3 gated by the charge-path gate pg, which sits at vdd in precharge, MBT3 conducted in every idle channel while another channel transmitted, and the boost capacitor's bottom plate sat at about 0.46 V instead of vss. On the pulse's falling edge the top plate dipped by 0.5 V, and as it recovered it lifted g7 16 to 19 mV over vddh, which put 5.52 V on MG7P at vddh 5.5 V.
+   MBT3 is now gated by bot_hold, which a follower on boost lifts to vddh less a threshold and MBL, gated by gate_off, holds at vss outside boost. So an idle bottom plate stays at vss, and no device sees more than vddh less a threshold from this path. In ``pulse`` at ff_hot (``signoff sim``, 2026-12-21) idle MG7P went from 5.516 V to 5.501 V. The paths through MBT3 and MBOT had also damped the cable a little: without them the element peak at ff_hot rose from 103.4 % to 109.4 % and the largest drain-source voltage at fs_cold from 9.74 V to 9.95 V, both within their limits.
+
+Charge-path gate rise kicked g7
+   When pre falls, MPGR lifts pg from vdd to vddh less a threshold in a fraction of a nanosecond, and through MCHG and MTG that kicked top and g7 13 mV over vddh, so the selected channel's MG7P read 5.513 V at ff_hot just before boost.
+   MPGR is at L 4, so pg rises over a few ns and the kick is about 3 mV in a one-channel deck at ff_hot. It is not zero: a node that a PMOS holds at vddh with its gate at vss reads vddh plus whatever couples into it, so MG7P, with its source at vddh, exceeds 5.5 V at the 5.5 V corners by that much. The row stays open (pending list).
+
+The kit draws no 16 V NMOS at its model's length
+   MPRE and MOFF were nfet_g5v0d16v0 at L 0.7. The kit's model has that device only at L 0.7 (and at 2.2 for W 20), but its Magic generator clamps L to at least 1.05 um, both DRC decks want 1.055, and the drawn device extracts as an nfet_g5v0d10v5 with source and drain joined.
+   Both are nfet_g5v0d10v5, whose 10.5 V drain rating covers the 9.5 V on the boosted gate. At L 0.5, MOFF's off current with 9.5 V across it drained the boosted gate by 8 % over a transmit phase at ff_hot (``droop``), so MOFF is at L 1 and W 20, which gives 0.95 %.
 
 Bottom plate floated during charge sharing
    While the boost capacitor charged the gate, the bottom plate floated to -0.5 V and the bottom pull-down saw 5.99 V gate-source.
-   A second device (gated by pg) anchors the bottom plate to txbus, the boost starts only after boost_b falls, and the bottom pull-down gate is one threshold below vddh.
+   A second device (MBT3, now gated by bot_hold as above) anchors the bottom plate to txbus, the boost starts only after boost_b falls, and the bottom pull-down gate is one threshold below vddh.
 
 Release drained the boost capacitor
    The level shifter's boost_b rises about 1 ns before boost falls, so the gate pull-down drained the capacitor through the top-to-gate PMOS.
@@ -48,8 +57,13 @@ Level shifter cascodes and keeper
 Receive leg and pads
 --------------------
 
-Leg out_gate dips below vss (open)
-   When hold rises at the start of a transmit, the shunt pulls the T middle node from 0.96 V to vss in under 1 ns, and through the out NMOS it drags out_gate 138 mV below vss, as the rx_buf inverter and the transmission gate hold it only weakly low. At vdd 1.98 V the out transmission gate's PMOS then sees 2.12 V. A slower shunt edge or a stronger hold on out_gate would cut the dip, but at vdd 1.98 V any dip below vss breaks 1.98 V; this is not done yet, and the abort goals are on the pending list.
+Leg out_gate dipped below vss
+   When hold rises at the start of a transmit, the shunt pulls the T middle node from 0.96 V to vss in under 1 ns, and through the out NMOS it dragged out_gate 138 mV below vss, as the 2 um transmission gate NMOS held it only weakly. At vdd 1.98 V the transmission gate's PMOS then saw 2.12 V. A one-channel deck at ff_hot showed a second node, the stack node of the hold_on gate, kicked to -0.14 V when hold_b fell and then left floating.
+   Mout_tg_n is now 8 um and Mrx_2_n 12 um, which holds out_gate within 50 mV of vss, and Mhold_on_3n is 0.42 um, which halves the stack node's kick. In ``pulse`` at ff_hot the largest voltage on a 1.8 V device went from 2.124 V to 2.05 V, now at a gate of the shunt driver at the return to receive (see the note on the return below). What is left is the overshoot of a 1.8 V gate's output past its rail when its input switches, which any finite input edge gives. At vdd 1.98 V, the top of the supply range, it puts every such device a few tens of mV over 1.98 V, so the own 1.98 V goals remain open (pending list).
+
+Receive bandwidth was set by the pad resistor
+   At ss_hot the receive bandwidth was 163 MHz. Doubling either T-switch pair lowered it (158 and 162 MHz), because their capacitance grew faster than their resistance fell, and doubling the isolation switch gave 172 MHz.
+   The pad resistor is six 240 ohm units (40 ohm) instead of four, and the isolation switch is 160 um, which gives 190 MHz at ss_hot and at least 190 MHz at every corner (``rx_bandwidth``, ``signoff sim``, 2026-12-21).
 
 1.8 V pass gates do not conduct cold
    With 0.9 V on the switch, 1.62 V on the gate and the body at vss, a 50 um nfet_01v8_lvt measured 2.9 kohm at ss_cold (threshold 0.81 V against 0.72 V of drive) and a 50 um pfet_01v8 45 kohm.
@@ -85,7 +99,7 @@ Input bleed coupled idle echoes into rx
 
 ``m`` ignored on resistor wrappers
    ngspice drops ``m`` through the nested res_high_po_5p73 wrapper, so the pad resistor came out at 240 ohm.
-   The pad resistor is four separate instances.
+   The pad resistor units are separate instances.
 
 pfet_01v8 at L 0.15 leaks
    About 0.2 uA/um at ff_hot, or 1.1 uA per leg and 1.3 uA in the divider.
@@ -94,6 +108,33 @@ pfet_01v8 at L 0.15 leaks
 Inverter saw 1.986 V at ff_hot
    Coupling from the leg input through the discharge device lifted an inverter output above vdd.
    The discharge device went from 10 um to 6 um and its driver pull-down to 8 um.
+
+Layout
+------
+
+Native diode left floating in the extraction
+   Magic 8.3, extracting element_pad from GDS with the kit's tech file, joined only one native-Vt diode (pw2nd_05v5_nvt) to the pad net: the first it met scanning from the top. A second stripe of the same diode, or a pd2nw diode placed above it on the same net, left its cathode on a floating net, and LVS failed. The same cell saved as a Magic cell and reloaded extracted correctly.
+   The native diode is one stripe of 63.05 x 0.95 um (59.9 um2 and 128 um, 0.17 % under the schematic's area) along the top of element_pad, and element_pad sits at the top of the channel, so that nothing else on the pad net lies above it.
+
+Generator width is per finger
+   The kit's MOS generator takes w as the width of one finger, so the switch drawn with w 100 and nf 10 had 1000 um of gate. The scripts pass W/nf.
+
+Guard ring corners
+   With ring metal on all four sides, the diode generators draw overlapping contact rows at the ring corners (mcon.2, met1.1). element_pad keeps ring metal on top and bottom and joins the cathode rows with its own metal1 bars. The 5 V guard rings' bottom metal runs past the ring corners, so the straps from a ring to the vss rail cover the full ring width.
+
+Contacts on the generators' strips
+   The generators' source and drain metal1 strips are 0.23 um wide, narrower than a via1 needs. The scripts widen each strip to 0.26 um where a via1 lands and stop the via column short of the strip ends.
+
+One-ended poly on a wide driver
+   Mout_drv_p is one 24 um finger. Contacted at one end, its poly would add about 100 ps to out_gate_b, against a skew budget of about 70 ps between out_gate and out_gate_b. The gate is contacted at both ends, which brings it to about 30 ps (estimated from the poly's sheet resistance, not simulated).
+
+Extracted diodes lost their series resistance setting
+   Magic's extraction writes the kit diodes without ``rs_int=0``, so the pad diodes came back with the kit's series resistance of about 1e-11 ohm. ``powerup_channel`` on the extracted channel had not finished after 10 minutes, against 15 s on the schematic, and a 3 us stretch of it took 85 s even with every extracted capacitor removed.
+   The channel is simulated from our own copy of the extraction (``arkos/extracted.py``, made by ``make pex``), which adds ``rs_int=0`` to each kit diode as the schematic does. signoff checks that it matches the schematic and holds Magic's capacitance. The same deck then takes 25 s.
+
+Each finger extracted as a device
+   Magic writes every finger of a multi-finger MOS as its own device, so the extracted channel held 283 MOS against 151 in the schematic.
+   The copy joins the fingers of each device, those with the same nets, gate, body, w and l, into one device with ``m`` fingers and each terminal's mean junction area and perimeter, which gives the schematic's 151.
 
 Sequencer
 ---------
@@ -188,6 +229,10 @@ Whole-macro decks took small steps
    The new integration reads the dip 10 to 13 mV (0.5 to 0.7 % of the limit) under the reference, and the old one read it up to 23 mV over. Outside the held windows the default tolerance still leaves about 20 mV of spread on such sub-ns peaks: in the two CI runs of 2026-12-21, before and after the window at transmit entry, the selected MG7P at fs_cold read at most 5.512 V and then 5.533 V at the release, 80 ns after the pulse. That is under 1 % of its limit, and the row is open either way. With the pulse window at 0.05 ns, as the decks now stand, the CI run gives element_pct 103.42 % at ff_hot, against 103.39 % for the reference of the first table, and function's tx_pct 104.08 % at tt. The steps in the saved runs bear out the held values: a median of 0.094 ns through the pulse with the 1.4 GHz window at trtol 7, 0.047 ns with the 2.8 GHz one, and 0.020 ns for the references.
 
    The ladder still sets a step of about 0.27 ns wherever it rings, and it stays as specified.
+
+Return to receive read high at the cable's step
+   After the leg changes above, ``pulse`` at ff_hot put a 1.8 V device at 2.23 V at the return to receive (2561 ns), where the step was the cable's 0.27 ns, and at 2.08 V in the run before, with no change in the leg. The same run in plain ngspice with the step held near 0.05 ns from 2535 ns read 2.05 V, and every other figure moved by less than 0.2 % of its limit (rx_move_mv from 34.46 to 34.29).
+   ``pulse`` holds the step there as well.
 
 Digital clock for the sequencer decks
    A clock from XSPICE's d_osc, straight into the sequencer model, would have removed the four breakpoints a period of the analog clock. Icarus behind d_cosim then reported "time reversal in Icarus Shim VPI" when ngspice rejected a step after a clock event, which voids the run, and the analog clock through its bridge never caused it. The analog clock stays.

@@ -3,7 +3,7 @@ Design review
 
 The plan was reviewed before design work by reviewers who saw only the requirements and the plan.
 Each row below is a case that breaks the plan, with its fix and the run that shows the fix.
-Rows R14 to R16 come from a second reading of the plan, R17 to R21 are changes we made to the plan while building it, and R22 to R27 come from a reading of the first cut together with the plan for the drawn channel.
+Rows R14 to R16 come from a second reading of the plan, R17 to R21 are changes we made to the plan while building it, R22 to R27 come from a reading of the first cut together with the plan for the drawn channel, and R28 to R33 are cases and changes of our own from closing the corners.
 The status of each run is in the README's results table and in ``signoff/pending``.
 
 .. list-table::
@@ -151,3 +151,34 @@ The status of each run is in the README's results table and in ``signoff/pending
      - medium
      - The clock tree is built on the gated clock only, the free-running root stays unbuffered, and ``power_down`` runs on the routed netlist.
      - ``power_down`` at ss_hot and ff_hot on the routed netlist; open (pending list)
+   * - R28
+     - The locked corners pair slow transistors with low supplies and high resistance. A block may fail where the specification's ranges cross otherwise: slow and cold with the high supplies, fast and hot with the low supplies, or the passives at the opposite extreme of the transistors.
+     - medium
+     - Each block's shortest bench (``ron``, ``droop``, ``rx_bandwidth``, ``isolation``, ``leg_select``, ``idle``, ``powerup_channel``, ``wake``) is run at five crossings by ``make crossed``, outside CI. The locked corners stay as they are.
+     - ``make crossed`` of 2026-12-21 (README); no row missed there
+   * - R29
+     - A level shifter's power-up state is set by the matching of its latch. A shifter that powers up high on boost would boost a switch gate while the rails ramp.
+     - medium
+     - The latch is skewed to power up low. Ten fixed-seed mismatch samples of ``powerup_channel`` at fs_cold, gated by an own goal of 0.5 V on the switch gate.
+     - own row ``powerup_switch_gate_mismatch``
+   * - R30
+     - The charge that the T-switch injects into rx, and the divider's vbias that the element brings to rx, both depend on matching, so one sample of the schematic does not bound the receive node's move.
+     - medium
+     - The T-switch pairs are drawn mirrored about the middle node. Ten fixed-seed mismatch samples of ``leg_select``, a one-channel deck with the divider and seven idle legs, at tt, gated by an own goal of 100 mV.
+     - own row ``rx_move_mismatch``
+   * - R31
+     - With estimated wire loads the receive bandwidth was 163 MHz at ss_hot, and the drawn pad, isolation switch and T-switch add capacitance. The T-switch was not what set it: doubling either pair lowered the bandwidth.
+     - high
+     - The plan's 60 ohm pad resistor becomes 40 ohm (six units) and the isolation switch 160 um, which gives at least 190 MHz at every corner on the schematic.
+     - ``rx_bandwidth`` at every corner; ``channel_rx_bandwidth`` on the extracted channel
+   * - R32
+     - The plan's nfet_g5v0d16v0 at L 0.7 (MPRE, MOFF) has a model but cannot be drawn: the kit's generator and both DRC decks want L of at least 1.05 um, and the drawn device extracts as a 10 V device.
+     - medium
+     - Both are nfet_g5v0d10v5, whose 10.5 V drain rating covers the boosted gate's 9.5 V. MOFF is at L 1 and W 20, since at L 0.5 it drained the boosted gate by 8 % in a transmit phase at ff_hot.
+     - ``droop`` at ff_hot and ss_hot; LVS of the drawn channel
+   * - R33
+     - The plan holds every 1.8 V device under 1.98 V. At ff_hot vdd is 1.98 V itself, so any node of a 1.8 V gate that moves past its rail while its input switches breaks the bound, and every CMOS output does so by a few mV to tens of mV for a finite input edge.
+     - medium
+     - The large excursions are removed: the leg's out_gate dip (138 mV) and a floating stack node's kick. The pulse deck's figure is gated by an own goal as well. What is left stays open with its figure.
+     - own rows ``pulse_low_voltage`` and the three abort rows; open (pending list)
+

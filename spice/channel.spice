@@ -14,12 +14,4 @@ xswitch txbus pad pre_h pre_hb boost_h boost_hb vdd vddh vss tx_switch
 xpad pad core vddh vss element_pad
 xleg core rx vbias iso_h dis hold rx_enable vdd vddh vss rx_leg
 
-* estimated wire loads
-cwire_pad pad vss 80f
-cwire_core core vss 30f
-cwire_pre pre_h vss 15f
-cwire_boost boost_h vss 15f
-cwire_boostb boost_hb vss 15f
-cwire_iso iso_h vss 15f
-
 .ends channel

@@ -10,7 +10,7 @@ T {same stripes, both diodes add about 100 fF to the pad} 280 -115 0 0 0.2 0.2 {
 T {Native-Vt N+ diode: the standard pw2nd_05v5 model has php below pb, and its sidewall charge steps at 0.1 V forward, which stops ngspice when the cable rings the pad below ground.} 280 -95 0 0 0.2 0.2 {}
 T {rs_int=0 as in the kit's own ESD diode wrappers. The stock value is a 1e-11 ohm series resistor at this area, which leaves tens of uA of numerical current on the pad.} 300 -40 0 0 0.2 0.2 {}
 T {series resistor} 800 -480 0 0 0.2 0.2 {}
-T {4 units of 5.73 x 2.95 um, 240 ohm each, 60 ohm in parallel} 800 -220 0 0 0.2 0.2 {}
+T {6 units of 5.73 x 2.95 um, 240 ohm each, 40 ohm in parallel. At 60 ohm the receive bandwidth was 163 MHz at ss_hot.} 800 -220 0 0 0.2 0.2 {}
 C {devices/iopin.sym} 40 -40 0 0 {name=p1 lab=pad}
 C {devices/iopin.sym} 40 -80 0 0 {name=p2 lab=core}
 C {devices/iopin.sym} 40 -120 0 0 {name=p3 lab=vddh}
@@ -65,3 +65,19 @@ mult=1}
 C {devices/lab_pin.sym} 1250 -330 0 1 {name=l14 sig_type=std_logic lab=pad}
 C {devices/lab_pin.sym} 1250 -270 0 1 {name=l15 sig_type=std_logic lab=core}
 C {devices/lab_pin.sym} 1230 -300 0 0 {name=l16 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po_5p73.sym} 1400 -300 0 0 {name=R5
+L=2.95
+model=res_high_po_5p73
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 1400 -330 0 1 {name=l47 sig_type=std_logic lab=pad}
+C {devices/lab_pin.sym} 1400 -270 0 1 {name=l48 sig_type=std_logic lab=core}
+C {devices/lab_pin.sym} 1380 -300 0 0 {name=l49 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po_5p73.sym} 1550 -300 0 0 {name=R6
+L=2.95
+model=res_high_po_5p73
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 1550 -330 0 1 {name=l50 sig_type=std_logic lab=pad}
+C {devices/lab_pin.sym} 1550 -270 0 1 {name=l51 sig_type=std_logic lab=core}
+C {devices/lab_pin.sym} 1530 -300 0 0 {name=l52 sig_type=std_logic lab=vss}

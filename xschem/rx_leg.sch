@@ -10,15 +10,15 @@ T {strong pull-down for dis_gate} 780 -1355 0 0 0.2 0.2 {}
 T {four small gate loads} 1280 -1355 0 0 0.2 0.2 {}
 T {drives the mid pair drivers} 1780 -1355 0 0 0.2 0.2 {}
 T {minimum, one gate load} 2280 -1355 0 0 0.2 0.2 {}
-T {drives out_gate through Mout_tg} 2780 -1355 0 0 0.2 0.2 {}
+T {drives out_gate through Mout_tg, and holds it low} 2780 -1355 0 0 0.2 0.2 {}
 T {Every PMOS on vdd is at L 0.25 or longer, because at L 0.15 an off device leaks about 0.2 uA per um at ff_hot.} 300 -1290 0 0 0.2 0.2 {}
 T {Mdis_2_n is 8 um so that dis_gate stays within 1 mV of vss when in jumps to 4.5 V.} 300 -1260 0 0 0.2 0.2 {}
 T {T gate drivers} 300 -1180 0 0 0.2 0.2 {}
 T {420 fF of NMOS gates in about 1 ns} 280 -895 0 0 0.2 0.2 {}
 T {240 fF of PMOS gates} 780 -895 0 0 0.2 0.2 {}
 T {strong pull-up, see below} 1280 -895 0 0 0.2 0.2 {}
-T {weak NMOS slows the falling edge} 1780 -895 0 0 0.2 0.2 {}
-T {Mout_drv pulls up hard and Mout_tg pulls down weakly, so that out_gate and out_gate_b cross mid-rail within 70 ps of each other at every corner.} 300 -830 0 0 0.2 0.2 {}
+T {holds out_gate when the shunt pulls tee down} 1780 -895 0 0 0.2 0.2 {}
+T {Mout_tg_n at 2 um let the shunt edge drag out_gate 140 mV below vss through Mout_n. At 8 um the dip is 50 mV, and out_gate and out_gate_b cross mid-rail 63 ps apart at ff_hot.} 300 -830 0 0 0.2 0.2 {}
 T {hold and shunt timing} 2300 -1180 0 0 0.2 0.2 {}
 T {drives 40 fF of Mhold_n} 2680 -875 0 0 0.2 0.2 {}
 T {drives 45 fF of Mhold_p} 2980 -895 0 0 0.2 0.2 {}
@@ -27,7 +27,7 @@ T {With hold low, the hold device stays on until rx rises and turns on again onl
 T {The shunt turns on only after mid_gate has fallen, and turns off as soon as hold falls.} 2300 -770 0 0 0.2 0.2 {}
 T {discharge and isolation} 300 -620 0 0 0.2 0.2 {}
 T {4.7 V to 0.1 V in 14 ns at ss_hot with vdd on the gate} 280 -475 0 0 0.2 0.2 {}
-T {24 ohm at ss_cold, 39 ohm at ss_hot} 980 -475 0 0 0.2 0.2 {}
+T {12 ohm at ss_cold, 20 ohm at ss_hot} 980 -475 0 0 0.2 0.2 {}
 T {hold to vbias} 1700 -620 0 0 0.2 0.2 {}
 T {recharges an element from 0 V in four clocks} 1680 -475 0 0 0.2 0.2 {}
 T {helps at the hot corners, L 0.25 for leakage} 2380 -475 0 0 0.2 0.2 {}
@@ -233,7 +233,7 @@ C {devices/lab_pin.sym} 2820 -1570 0 1 {name=l43 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 2820 -1540 0 1 {name=l44 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 2800 -1400 0 0 {name=Mrx_2_n
 L=0.15
-W=6
+W=12
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -361,7 +361,7 @@ C {devices/lab_pin.sym} 1820 -1110 0 1 {name=l75 sig_type=std_logic lab=rx_buf}
 C {devices/lab_pin.sym} 1820 -1080 0 1 {name=l76 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 1800 -940 0 0 {name=Mout_tg_n
 L=0.15
-W=2
+W=8
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -457,7 +457,7 @@ C {devices/lab_pin.sym} 2520 -890 0 1 {name=l99 sig_type=std_logic lab=hold_on_n
 C {devices/lab_pin.sym} 2520 -920 0 1 {name=l100 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 2700 -920 0 0 {name=Mhold_on_3n
 L=0.15
-W=2
+W=0.42
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -585,8 +585,8 @@ C {devices/lab_pin.sym} 320 -490 0 1 {name=l131 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 320 -520 0 1 {name=l132 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1000 -520 0 0 {name=Miso
 L=0.5
-W=80
-nf=8
+W=160
+nf=16
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"

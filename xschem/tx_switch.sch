@@ -34,10 +34,13 @@ C {devices/lab_pin.sym} 420 30 0 1 {name=l3 sig_type=std_logic lab=txbus}
 C {devices/lab_pin.sym} 420 0 0 1 {name=l4 sig_type=std_logic lab=vss}
 T {34 ohm at ss_hot with 4.5 V on txbus against a 40 ohm budget. Any wider only loads txbus and the gate node.} 540 -10 0 0 0.2 0.2 {}
 T {boost capacitor} 1260 -120 0 0 0.4 0.4 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1300 0 0 0 {name=CB model=cap_mim_m3_1 W=36 L=36 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1300 0 0 0 {name=CB1 model=cap_mim_m3_1 W=25.4 L=25.4 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1300 -30 0 1 {name=l5 sig_type=std_logic lab=top}
 C {devices/lab_pin.sym} 1300 30 0 1 {name=l6 sig_type=std_logic lab=bot}
-T {2.6 pF, ten times the 0.26 pF on top and gate, so k is 0.91 (0.90 to 0.92 over the MIM corners).} 1440 -10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1300 120 0 0 {name=CB2 model=cap_mim_m3_1 W=25.4 L=25.4 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1300 90 0 1 {name=l90 sig_type=std_logic lab=top}
+C {devices/lab_pin.sym} 1300 150 0 1 {name=l91 sig_type=std_logic lab=bot}
+T {2.6 pF in two units, since the kit draws at most 30 um a side. Ten times the 0.26 pF on top and gate, so k is 0.91 (0.90 to 0.92 over the MIM corners).} 1440 -10 0 0 0.2 0.2 {}
 T {bottom plate} 2160 -120 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2200 0 0 0 {name=MBT
 W=40
@@ -71,10 +74,10 @@ sa=0 sb=0 sd=0
 model=nfet_g5v0d10v5
 spiceprefix=X}
 C {devices/lab_pin.sym} 2220 90 0 1 {name=l11 sig_type=std_logic lab=txbus}
-C {devices/lab_pin.sym} 2180 120 0 0 {name=l12 sig_type=std_logic lab=pg}
+C {devices/lab_pin.sym} 2180 120 0 0 {name=l12 sig_type=std_logic lab=bot_hold}
 C {devices/lab_pin.sym} 2220 150 0 1 {name=l13 sig_type=std_logic lab=bot}
 C {devices/lab_pin.sym} 2220 120 0 1 {name=l14 sig_type=std_logic lab=vss}
-T {Holds bot on txbus while CB charges the gate. pg sits near vddh before boost, so bot never floats.} 2340 110 0 0 0.2 0.2 {}
+T {Holds bot on txbus while CB charges the gate. Its gate is low outside boost, so idle bottom plates stay at vss while another channel pulses.} 2340 110 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2200 240 0 0 {name=MBOT
 W=4
 L=0.5
@@ -93,6 +96,42 @@ C {devices/lab_pin.sym} 2180 240 0 0 {name=l16 sig_type=std_logic lab=gate_off}
 C {devices/lab_pin.sym} 2220 270 0 1 {name=l17 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 2220 240 0 1 {name=l18 sig_type=std_logic lab=vss}
 T {Bot to vss outside boost. Driven from gate_off, one threshold below vddh, so a dip on bot stays inside 5.5 V.} 2340 230 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2200 360 0 0 {name=MBH
+W=1
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X}
+C {devices/lab_pin.sym} 2220 330 0 1 {name=l92 sig_type=std_logic lab=vddh}
+C {devices/lab_pin.sym} 2180 360 0 0 {name=l93 sig_type=std_logic lab=boost}
+C {devices/lab_pin.sym} 2220 390 0 1 {name=l94 sig_type=std_logic lab=bot_hold}
+C {devices/lab_pin.sym} 2220 360 0 1 {name=l95 sig_type=std_logic lab=vss}
+T {Lifts bot_hold to vddh less a threshold in boost, so MBT3 sees at most about 4.4 V of gate drive.} 2340 350 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2200 480 0 0 {name=MBL
+W=1
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X}
+C {devices/lab_pin.sym} 2220 450 0 1 {name=l96 sig_type=std_logic lab=bot_hold}
+C {devices/lab_pin.sym} 2180 480 0 0 {name=l97 sig_type=std_logic lab=gate_off}
+C {devices/lab_pin.sym} 2220 510 0 1 {name=l98 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2220 480 0 1 {name=l99 sig_type=std_logic lab=vss}
+T {Holds bot_hold at vss outside boost against the txbus edges through MBT3. Gated by gate_off, so it sees no more than vddh less a threshold.} 2340 470 0 0 0.2 0.2 {}
 T {charge path} 3060 -120 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3100 0 0 0 {name=MCHG
 W=4
@@ -130,9 +169,9 @@ C {devices/lab_pin.sym} 3080 120 0 0 {name=l24 sig_type=std_logic lab=g7}
 C {devices/lab_pin.sym} 3120 150 0 1 {name=l25 sig_type=std_logic lab=pg}
 C {devices/lab_pin.sym} 3120 120 0 1 {name=l26 sig_type=std_logic lab=top}
 T {Ties pg to top once g7 falls, so MCHG is off for the whole boost, also with txbus at 0 V.} 3240 110 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d16v0.sym} 3100 240 0 0 {name=MPRE
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 3100 240 0 0 {name=MPRE
 W=5
-L=0.7
+L=0.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -141,16 +180,16 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=nfet_g5v0d16v0
+model=nfet_g5v0d10v5
 spiceprefix=X}
 C {devices/lab_pin.sym} 3120 210 0 1 {name=l27 sig_type=std_logic lab=pg}
 C {devices/lab_pin.sym} 3080 240 0 0 {name=l28 sig_type=std_logic lab=pre}
 C {devices/lab_pin.sym} 3120 270 0 1 {name=l29 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 3120 240 0 1 {name=l30 sig_type=std_logic lab=vss}
-T {Pulls pg down to vdd in precharge, which gives MCHG vddh - vdd of gate drive, 2.5 to 3.9 V over the supply ranges, at least 1.6 V under the 5.5 V limit. Drain-extended because pg follows top up to 9.5 V.} 3240 230 0 0 0.2 0.2 {}
+T {Pulls pg down to vdd in precharge, which gives MCHG vddh - vdd of gate drive, 2.5 to 3.9 V over the supply ranges, at least 1.6 V under the 5.5 V limit. pg follows top up to 9.5 V, within the 10.5 V drain rating.} 3240 230 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 3100 600 0 0 {name=MPGR
 W=0.42
-L=0.5
+L=4
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -165,7 +204,7 @@ C {devices/lab_pin.sym} 3120 570 0 1 {name=l39 sig_type=std_logic lab=vddh}
 C {devices/lab_pin.sym} 3080 600 0 0 {name=l40 sig_type=std_logic lab=pre_b}
 C {devices/lab_pin.sym} 3120 630 0 1 {name=l41 sig_type=std_logic lab=pg}
 C {devices/lab_pin.sym} 3120 600 0 1 {name=l42 sig_type=std_logic lab=vss}
-T {Lifts pg to vddh less a threshold outside precharge. Without it the falling pre edge kicked pg to -0.6 V.} 3240 590 0 0 0.2 0.2 {}
+T {Lifts pg to vddh less a threshold outside precharge. Without it the falling pre edge kicked pg to -0.6 V. Long, so that pg rises over a few ns: a fast rise kicked top and g7 13 mV over vddh through MCHG and MTG.} 3240 590 0 0 0.2 0.2 {}
 T {top to gate} 3960 -120 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 4000 0 0 0 {name=MTG
 W=4
@@ -294,10 +333,10 @@ C {devices/lab_pin.sym} 4880 120 0 0 {name=l68 sig_type=std_logic lab=boost}
 C {devices/lab_pin.sym} 4920 150 0 1 {name=l69 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 4920 120 0 1 {name=l70 sig_type=std_logic lab=vss}
 T {Overrides the follower while boost and boost_b overlap, so MOFF is off before CB starts sharing.} 5040 110 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d16v0.sym} 4900 240 0 0 {name=MOFF
-W=10
-L=0.7
-nf=2
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 4900 240 0 0 {name=MOFF
+W=20
+L=1
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -305,13 +344,13 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=nfet_g5v0d16v0
+model=nfet_g5v0d10v5
 spiceprefix=X}
 C {devices/lab_pin.sym} 4920 210 0 1 {name=l71 sig_type=std_logic lab=gate}
 C {devices/lab_pin.sym} 4880 240 0 0 {name=l72 sig_type=std_logic lab=gate_off}
 C {devices/lab_pin.sym} 4920 270 0 1 {name=l73 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 4920 240 0 1 {name=l74 sig_type=std_logic lab=vss}
-T {Holds an idle gate within 0.1 V while txbus swings. Drain-extended because the gate reaches 9.5 V.} 5040 230 0 0 0.2 0.2 {}
+T {Holds an idle gate within 0.1 V while txbus swings. The gate reaches 9.5 V, within the 10.5 V drain rating. The kit draws no nfet_g5v0d16v0 at the L 0.7 that its model needs, and at L 0.5 this device leaked the boosted gate down 8 % in a transmit phase at ff_hot, so L is 1.} 5040 230 0 0 0.2 0.2 {}
 T {gate clamp} 5760 -120 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 5800 0 0 0 {name=MCL1
 W=0.42
