@@ -38,8 +38,9 @@ def _parameters(text, line):
 
 def join_fingers(lines):
     """Magic extracts each finger as a device. Fingers with the same gate, body, model, w and l
-    between the same two nets become one device with m fingers and each terminal's mean
-    junction, since the fingers alternate drain and source."""
+    between the same two nets become one device of nf fingers, as the schematics draw it: the
+    total width and each terminal's total junction, since the fingers alternate drain and
+    source. The same fingers joined with m instead stopped ngspice at the first time point."""
     groups = {}
     out = []
     for line in lines:
@@ -49,7 +50,7 @@ def join_fingers(lines):
             continue
         name, drain, gate, source, body, model, text = match.groups()
         values = _parameters(text, line)
-        if "m" in values or not {"w", "l"} <= values.keys():
+        if {"m", "nf"} & values.keys() or not {"w", "l"} <= values.keys():
             raise ExtractedError(f"unexpected MOS parameters: {line}")
         key = (frozenset((drain, source)), gate, body, model, values["w"], values["l"])
         if key not in groups:
@@ -67,9 +68,9 @@ def join_fingers(lines):
         group["count"] += 1
     for (_, gate, body, model, width, length), group in groups.items():
         count = group["count"]
-        junctions = " ".join(f"{key}={group['sums'][key] / count:.6g}" for key in JUNCTION)
+        junctions = " ".join(f"{key}={group['sums'][key]:.6g}" for key in JUNCTION)
         out[group["line"]] = (f"{group['name']} {group['drain']} {gate} {group['source']} {body} {model}"
-                              f" {junctions} w={width} l={length} m={count}")
+                              f" {junctions} w={float(width) * count:.6g} l={length} nf={count}")
     return out, sum(group["count"] for group in groups.values()), len(groups)
 
 

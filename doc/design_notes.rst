@@ -134,7 +134,7 @@ Extracted diodes lost their series resistance setting
 
 Each finger extracted as a device
    Magic writes every finger of a multi-finger MOS as its own device, so the extracted channel held 283 MOS against 151 in the schematic.
-   The copy joins the fingers of each device, those with the same nets, gate, body, w and l, into one device with ``m`` fingers and each terminal's mean junction area and perimeter, which gives the schematic's 151.
+   The copy joins the fingers of each device, those with the same nets, gate, body, w and l, into one device with ``nf`` fingers, the total width and each terminal's total junction area and perimeter, as the schematic draws it, which gives the schematic's 151. Joined with ``m`` instead, the tt runs of ``pulse`` and ``wake`` stopped at the first time point ("Timestep too small").
 
 Sequencer
 ---------

@@ -28,10 +28,10 @@ def test_turned_fingers_join_with_each_terminals_junction():
     text, _, fingers, devices = extracted.for_simulation(NETLIST, "channel")
     joined = [line for line in text.splitlines() if line.startswith("X3 ")]
     # X4 runs from pad to core: its as belongs to core, the drain of X3
-    assert joined == ["X3 core g pad vss sky130_fd_pr__nfet_g5v0d10v5 ad=4.5 pd=45 as=3 ps=30 w=10 l=0.5 m=2"]
+    assert joined == ["X3 core g pad vss sky130_fd_pr__nfet_g5v0d10v5 ad=9 pd=90 as=6 ps=60 w=20 l=0.5 nf=2"]
     assert "X4 " not in text
     assert (fingers, devices) == (3, 2)
-    assert "X5 core g pad vss sky130_fd_pr__nfet_g5v0d10v5 ad=1 pd=10 as=1 ps=10 w=5 l=0.5 m=1" in text
+    assert "X5 core g pad vss sky130_fd_pr__nfet_g5v0d10v5 ad=1 pd=10 as=1 ps=10 w=5 l=0.5 nf=1" in text
 
 
 def test_diode_with_resistance_is_kept():

@@ -102,33 +102,45 @@ The 5 V gate stress in the abort decks is over 5.5 V at the two corners with vdd
 
 | block | source | what it is |
 |---|---|---|
-| tx_switch | `xschem/tx_switch.sch` | bootstrapped nfet_g5v0d10v5 switch with its cap_mim_m3_1 boost capacitor |
-| level_shifter | `xschem/level_shifter.sch` | 1.8 V to 5 V latch with 5 V input inverters on vdd and follower-driven outputs, skewed to power up low |
-| rx_leg | `xschem/rx_leg.sch` | 5 V isolation switch, element discharge and hold, 1.8 V CMOS T-switch in an isolated p-well |
-| element_pad, tx_pad | `xschem/element_pad.sch`, `xschem/tx_pad.sch` | P+/n-well and native N+/p-well diode pads, with a 60 ohm res_high_po on the element side |
+| tx_switch | `xschem/tx_switch.sch`, `layout/tx_switch.tcl` | bootstrapped nfet_g5v0d10v5 switch with its boost capacitor in two cap_mim_m3_1 units |
+| level_shifter | `xschem/level_shifter.sch`, `layout/level_shifter.tcl` | 1.8 V to 5 V latch with 5 V input inverters on vdd and follower-driven outputs, skewed to power up low |
+| rx_leg | `xschem/rx_leg.sch`, `layout/rx_leg.tcl` | 5 V isolation switch, element discharge and hold, 1.8 V CMOS T-switch in an isolated p-well |
+| element_pad | `xschem/element_pad.sch`, `layout/element_pad.tcl` | P+/n-well and native N+/p-well diodes on the pad, 40 ohm of res_high_po to the leg |
+| channel | `spice/channel.spice`, `layout/channel.tcl` | one switch, three level shifters, one element pad and one leg, drawn |
+| tx_pad | `xschem/tx_pad.sch` | diodes on the transmit input |
 | rail_clamp | `xschem/rail_clamp.sch` | RC-triggered 5 V rail clamp |
 | bias_divider | `xschem/bias_divider.sch` | vdd/2 for idle elements, parked at vss in power-down |
-| channel, arkos | `spice/channel.spice`, `spice/arkos.spice` | the macro above the leaf cells, with estimated wire loads and decoupling |
+| arkos | `spice/arkos.spice` | eight channels, the transmit pad, clamp, divider, estimated wire loads and decoupling |
 | arkos_sequencer | `rtl/arkos_sequencer.sv` | power-down, wake, channel select, precharge, boost and release, at 50 MHz |
 
-The benches are plain ngspice decks in `benches/`, one for each figure of the specification's rows.
+The channel is drawn in Magic by one short Tcl script a cell, which places the kit's devices and paints the wiring (`make layout`); the build fails on any line that Magic or the kit's generators write to stderr.
+It is 187 x 86 um.
+Every bench simulates the channel from its extraction (capacitance only) in all eight positions, and the rest of the macro from the schematics.
+The netlist it simulates is Magic's extraction with two changes made by `arkos/extracted.py`: the kit diodes get the `rs_int=0` that the schematics give them, and the fingers of each MOS are joined into one device with `m` fingers.
+
+![channel layout](doc/channel_layout.png)
+
+The plot is made by `make doc/channel_layout.png` (`scripts/plot_layout.py`, KLayout).
+
+The benches are plain ngspice decks in `benches/`.
 `pulse`, `function`, `wake` and the three `abort_*` decks run the whole macro with the sequencer inside ngspice through d_cosim (Icarus).
 `power_down` runs the macro with the synthesised sequencer as the kit's standard-cell transistors.
+`leg_select` and `powerup_channel` are one-channel decks with logic-level controls and no cable, for the mismatch samples.
 The measurement code that a `.meas` cannot do is the Python package `arkos/`, with its tests in `tests/`.
 The design review is in `doc/design_review.rst` and the failures met on the way are in `doc/design_notes.rst`.
 
 ## Use
 
 The project needs the sign-off command `signoff`, which is installed on the design machines and is not part of this repository.
-It runs every bench at the corners of `signoff/arkos.limits.toml` and holds each figure to the specification.
+It runs every bench at the corners of the locked limits and holds each figure to the specification.
 Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
-It also needs ngspice 45 with d_cosim, xschem, Icarus Verilog 13, Yosys with read_slang, and the sky130A PDK under `PDK_ROOT`.
+It also needs ngspice 45 with d_cosim, xschem, Magic, netgen, KLayout, Icarus Verilog 13, Yosys with read_slang, and the sky130A PDK under `PDK_ROOT`.
+The Python packages of `requirements.txt` are installed by the first command.
 
 ```
-make                                   # netlists, sequencer, synthesis, save lists
-make test                              # the test command: builds, then pytest
-signoff run signoff/arkos.toml         # the whole sign-off, about 25 minutes on 8 cores
-signoff sim signoff/arkos.toml pulse --corner tt   # one bench at one corner while designing
+make test       # installs the Python packages, builds everything, runs the tests
+make signoff    # builds everything, then signs off signoff/arkos.toml and signoff/channel.toml, each whole
 ```
 
-`.ci/run` installs what CI needs, builds, runs `make test` and `signoff run` whole, and prints `signoff/pending`.
+While designing, `signoff sim signoff/arkos.toml pulse --corner tt` runs one bench at one corner, `make corners` runs the benches whose rows name fewer corners at all five, and `make crossed` runs each block's shortest bench at the crossings of the specification's ranges (`signoff/crossed.toml`).
+`.ci/run` installs what CI needs, runs both commands and prints `signoff/pending`.
