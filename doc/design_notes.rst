@@ -26,6 +26,31 @@ Charge-path gate rise kicked g7
    When pre falls, MPGR lifts pg from vdd to vddh less a threshold in a fraction of a nanosecond, and through MCHG and MTG that kicked top and g7 13 mV over vddh, so the selected channel's MG7P read 5.513 V at ff_hot just before boost.
    MPGR is at L 4, so pg rises over a few ns and the kick is about 3 mV in a one-channel deck at ff_hot. It is not zero: a node that a PMOS holds at vddh with its gate at vss reads vddh plus whatever couples into it, so MG7P, with its source at vddh, exceeds 5.5 V at the 5.5 V corners by that much. The row stays open (pending list).
 
+Devices held between the rails
+   Three 5 V devices sit with their gate at one rail and their source at the other, so at vddh 5.5 V they read 5.500 V by construction and any coupling into their drain adds to it. In ``pulse`` at ff_hot on the extracted channel (``signoff sim``, 2026-12-21) they are the only 5 V devices over 5.4 V:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Device
+        - Held
+        - Drain moved by
+        - Largest gate voltage
+      * - MG7P, every channel outside boost
+        - gate boost_h at vss, source vddh
+        - g7, through MTG and MPG from top, and from pg when pre falls
+        - 5.512 V idle, 5.520 V selected
+      * - MOFL, selected channel in boost
+        - gate boost_h at vddh, source vss
+        - gate_off, through MBOT and MOFF from the pulse edges
+        - 5.516 V
+      * - M2 of the rail clamp's inverter
+        - gate trigger at vddh, source vss
+        - nothing; its drain is the clamp gate at vss
+        - 5.500 V
+
+   MG7P and MOFL have a terminal that txbus moves, so they lack the 0.1 V to spare, and ``gate_source_stress`` is open with them (pending list).
+
 The kit draws no 16 V NMOS at its model's length
    MPRE and MOFF were nfet_g5v0d16v0 at L 0.7. The kit's model has that device only at L 0.7 (and at 2.2 for W 20), but its Magic generator clamps L to at least 1.05 um, both DRC decks want 1.055, and the drawn device extracts as an nfet_g5v0d10v5 with source and drain joined.
    Both are nfet_g5v0d10v5, whose 10.5 V drain rating covers the 9.5 V on the boosted gate. At L 0.5, MOFF's off current with 9.5 V across it drained the boosted gate by 8 % over a transmit phase at ff_hot (``droop``), so MOFF is at L 1 and W 20, which gives 0.95 %.

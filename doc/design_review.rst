@@ -19,7 +19,7 @@ The status of each run is in the README's results table and in ``signoff/pending
      - At 5.5 V on vddh (ff_hot, fs_cold) a gate tied to a rail sits exactly at 5.5 V, so a few mV of coupling from txbus or an element through an off switch lifts it over the limit.
      - high
      - Ideal supplies at the macro pins with decoupling inside the macro. Every 5 V gate that txbus or an element can couple into keeps 0.2 V of headroom (the charge-path PMOS gate is pulled down to vdd, see R18). The bench names the five most stressed devices.
-     - ``pulse`` at ff_hot and fs_cold; not met yet: MG7P of an idle channel reaches 5.519 V at ff_hot (pending list)
+     - ``pulse`` at ff_hot and fs_cold; not met: MG7P, which holds g7 at vddh with its gate at vss, reads vddh plus its coupling (pending list)
    * - R2
      - A boost ratio near 0.98 holds 5.39 V on the switch at 5.5 V, and on the falling edge the element lags txbus by about 0.15 V, which gives 5.54 V gate to txbus.
      - high
@@ -130,17 +130,17 @@ The status of each run is in the README's results table and in ``signoff/pending
      - 30 minutes on 8 cores and 120 minutes on 2 are both about 14,400 core-seconds, and the first cut's decks with their mismatch samples need about 18,700 before the build, the flow and any extracted netlist.
      - high
      - A budget of 11,000 core-seconds for all simulations of a whole run, each bench's share in the README. One extracted ``pulse`` is timed as soon as the channel is drawn.
-     - the whole ``signoff run``, summed from its run folders; the extracted ``pulse`` is on the pending list
+     - the whole ``signoff run``, summed from its run folders (README); one extracted ``pulse`` at ff_hot took 940 s against about 480 s on the schematic
    * - R24
      - In an idle channel MG7P holds g7 with its gate at vss and its source at vddh, so it reads 5.500 V at the 5.5 V corners by construction, and each femtofarad of coupling from txbus into g7 adds about 20 mV.
      - high
      - Every 5 V device with a terminal that txbus or an element moves keeps 0.1 V to spare. Devices held statically between the rails are named in the design notes.
-     - ``pulse`` at ff_hot and fs_cold on the extracted channel; open (pending list)
+     - ``pulse`` at ff_hot and fs_cold on the extracted channel; idle bottom plates now stay at vss, and the devices held between the rails are named in the design notes; the row is open (pending list)
    * - R25
      - The kit's Magic generator draws a cap_mim_m3_1 of at most 30 um a side and clamps a larger one with a single line on stderr, so the 36 um boost capacitor would be drawn at 1.82 pF against 2.62 pF in the schematic.
      - medium
      - Boost capacitor units of at most 30 um a side in the schematic and the layout alike, and the layout script fails on any generator message. The leaf cells stay listed so that LVS finds the channel's subcircuits.
-     - LVS of the drawn channel, ``ron`` and ``pulse`` on it; open (pending list)
+     - LVS of the drawn channel in ``signoff run signoff/channel.toml``, ``ron`` and ``pulse`` on its extraction
    * - R26
      - The model is refitted at each corner on whatever netlist it is given, so a smaller boost capacitor moves the transistors and the model together, and a planted circuit fault aimed at the agreement row would not be caught.
      - medium
