@@ -161,6 +161,10 @@ Each finger extracted as a device
    Magic writes every finger of a multi-finger MOS as its own device, so the extracted channel held 283 MOS against 151 in the schematic.
    The copy joins the fingers of each device, those with the same nets, gate, body, w and l, into one device with ``nf`` fingers, the total width and each terminal's total junction area and perimeter, as the schematic draws it, which gives the schematic's 151. Joined with ``m`` instead, the tt runs of ``pulse`` and ``wake`` stopped at the first time point ("Timestep too small").
 
+Off isolation fell on the extracted channel (open)
+   The stretch off isolation, from an unselected element to rx at 16 MHz, read 98 dB on the schematic and 56.4 dB at ff_hot and 56.7 dB at tt on the extracted channel (CI run of 2026-12-21). In plain ngspice on the ``isolation`` deck at tt, with the extracted coupling capacitances removed by halves, most of the loss comes from one of them: 7.6 fF between vbias and mid in the leg, where the vbias band runs beside the mid band. An unselected leg ties its element to vbias through iso and hold, so vbias carries the idle echoes at nearly full size, and in the selected leg that capacitance puts them on mid, the receive path. Without that one the deck reads 75.2 dB, and without every coupling capacitance between signal nets 97.6 dB.
+   The fix is a vss shield or more distance between the vbias and mid bands in the leg, or a stiffer vbias; it is not drawn yet (pending list).
+
 Sequencer
 ---------
 

@@ -17,86 +17,93 @@ Because the probe cable carries only four lines, the relay multiplexer moves fro
 
 ## Results
 
-All figures are from the schematic netlists (nothing is drawn yet), in the last of three CI runs of 2026-12-21, on commit f56a1a5: `.ci/run` in a fresh clone with an empty HOME, alone on the machine, `signoff run signoff/arkos.toml` whole, which ended SIGNOFF OPEN; `.ci/run` took 25.4 min on 8 cores, of which the sign-off took 25.2.
-Worst is the worst figure over the corners that the row names; a stretch row gates nothing.
+The figures are from the CI run of 2026-12-21 on commit a6fe23d: `.ci/run` in a fresh clone with an empty HOME, which ran both configurations whole and took 40.2 min on 8 cores.
+`signoff run signoff/arkos.toml` ended SIGNOFF OPEN and `signoff run signoff/channel.toml` SIGNOFF PASS.
+Every bench simulates the channel from its extraction in all eight positions, and the transmit pad, rail clamp, bias divider and sequencer from their schematics, synthesised netlist or RTL; signoff reports such a mixed run as "on the schematic".
+Worst is the worst figure over the corners or samples that the row names; a stretch row gates nothing.
 
-| Row | Limit | Worst | Corner | Status |
-|---|---|---|---|---|
-| tx_on_resistance | at most 60 ohm | 35.8 ohm | ss_hot | met |
-| tx_pulse_amplitude | at least 90 % | 103.4 % | ff_hot | met |
-| gate_source_stress | at most 5.5 V | 5.533 V | fs_cold | missed, pending |
-| drain_source_stress | at most 10.5 V | 9.74 V | fs_cold | met |
-| gate_droop | at most 10 % | 0.66 % | ff_hot | met |
-| rx_bandwidth | at least 150 MHz | 163 MHz | ss_hot | met |
-| rx_bandwidth_stretch | at least 250 MHz | 163 MHz | ss_hot | missed (stretch) |
-| off_isolation_stretch | at least 60 dB | 98.2 dB | ss_hot | met (stretch) |
-| rx_node_disturbance | at most 100 mV | 44.0 mV | ss_hot | met |
-| wake_ready | at most 1000 ns | 880.8 ns | tt | met |
-| wake_boost_charge | at most 5 % | 0.0001 % | ff_hot | met |
-| wake_boost_charge_mismatch | at most 5 % | 0 % | tt, 10 samples | met |
-| power_down_current | at most 5 uA | 3.16 uA | ff_hot | met |
-| idle_current | at most 300 uA | 49.5 uA | tt | met |
-| function_tx_typical | at least 90 % | 104.1 % | tt | met |
-| function_rx_typical | at least 90 % | 98.2 % | tt | met |
-| function_tx | at least 90 % | 103.4 % | ff_hot | met |
-| function_rx | at least 90 % | 97.0 % | ss_hot | met |
-| model_on_resistance | at most 10 % | | | not built, pending |
-| logic_bench | 0 failures | 0 | Icarus | met |
-| logic_reset | 0 unknown outputs | 0 | Icarus | met |
-| flow_setup_slow, flow_hold_slow, flow_setup_fast, flow_hold_fast, flow_routing | | | | not built, pending |
-| abort_pd, abort_reset, abort_timeout low voltage (own) | at most 1.98 V | 2.115 V | ff_hot | missed, pending |
-| powerup_switch_gate (own) | at most 0.5 V | 0.18 V | fs_cold | met |
-| powerup_clamp_release (own) | at most 5 uA | 0.78 uA | ff_hot | met |
+| Row | Limit | Worst | Corner | Channel | Status |
+|---|---|---|---|---|---|
+| tx_on_resistance | at most 60 ohm | 35.3 ohm | ss_hot | extracted | met |
+| tx_pulse_amplitude | at least 90 % | 108.7 % | ss_hot | extracted | met |
+| gate_source_stress | at most 5.5 V | 5.519 V | fs_cold, ff_hot | extracted | missed, pending |
+| drain_source_stress | at most 10.5 V | 9.78 V | fs_cold | extracted | met |
+| gate_droop | at most 10 % | 0.95 % | ff_hot | extracted | met |
+| rx_bandwidth | at least 150 MHz | 173 MHz | ss_hot | extracted | met |
+| rx_bandwidth_stretch | at least 250 MHz | 173 MHz | ss_hot | extracted | missed (stretch) |
+| off_isolation_stretch | at least 60 dB | 56.4 dB | ff_hot | extracted | missed (stretch), pending |
+| rx_node_disturbance | at most 100 mV | 45.4 mV | ss_hot | extracted | met |
+| wake_ready | at most 1000 ns | 880.8 ns | ss_cold | extracted | met |
+| wake_boost_charge | at most 5 % | 0.00005 % | ff_hot | extracted | met |
+| wake_boost_charge_mismatch | at most 5 % | 0 % | tt, 10 samples | extracted | met |
+| power_down_current | at most 5 uA | 3.21 uA | ff_hot | extracted | met |
+| idle_current | at most 300 uA | 49.5 uA | tt | extracted | met |
+| function_tx_typical | at least 90 % | 108.9 % | tt | extracted | met |
+| function_rx_typical | at least 90 % | 98.6 % | tt | extracted | met |
+| function_tx | at least 90 % | 108.8 % | ss_hot | extracted | met |
+| function_rx | at least 90 % | 97.4 % | ss_cold | extracted | met |
+| channel_rx_bandwidth | at least 150 MHz | 230 MHz | ss_hot | extracted, alone | met |
+| model_on_resistance | at most 10 % | | | | not built, pending |
+| logic_bench | 0 failures | 0 | Icarus | RTL | met |
+| logic_reset | 0 unknown outputs | 0 | Icarus | RTL | met |
+| flow_setup_slow, flow_hold_slow, flow_setup_fast, flow_hold_fast, flow_routing | | | | | not built, pending |
+| pulse_low_voltage (own) | at most 1.98 V | 2.049 V | ff_hot | extracted | missed, pending |
+| abort_pd, abort_reset, abort_timeout low voltage (own) | at most 1.98 V | 2.258, 2.248, 2.049 V | ff_hot | extracted | missed, pending |
+| powerup_switch_gate (own) | at most 0.5 V | 0.23 V | fs_cold | extracted | met |
+| powerup_clamp_release (own) | at most 5 uA | 0.81 uA | ff_hot | extracted | met |
+| powerup_switch_gate_mismatch (own) | at most 0.5 V | 0.23 V | fs_cold, 10 samples | extracted | met |
+| rx_move_mismatch (own) | at most 100 mV | 15.3 mV | tt, 10 samples | extracted | met |
 
-The sequencer decks run with ngspice's default truncation tolerance and hold the time step near 0.05 ns at transmit entry and through the pulse (see the design notes). Against the first cut's integration this moved the pulse peak from 104.6 % to 103.4 % at ff_hot, closer to a finer reference, and the largest 1.8 V device voltage in the abort decks by 2 to 36 mV.
+The drawn channel has no DRC error in the kit's KLayout deck or Magic's full rules, and LVS matches it to `spice/channel.spice` (signoff/channel.toml).
+Both planted faults are caught: the rail clamp's trigger with its resistor and capacitor swapped fails `idle_current`, and a missing via array between the switch and the pad plate fails LVS.
 ARKOS has no feedback amplifier and no self-biased block: vbias comes from a switched resistor divider.
 
 ### Run cost
 
-Each run is one ngspice thread, so its time from deck to closed log in its run folder is its core time, here with up to eight runs sharing the cores.
-The plan's budget for all simulations of a whole run is 11,000 core-seconds, against the 14,400 that 30 minutes on 8 cores or CI's 120 minutes on 2 would give.
+Each run is one ngspice thread, so its time from deck to closed log in its run folder is its core time.
+In this run three cores were also busy with `make crossed` for its first 23 minutes, so the seconds below are somewhat high. The CI run before it, alone on the machine but without the `rshunt` option, in which `function` at ss_cold stopped at its operating point, took 40.8 min and gave `pulse` 687 to 734 s a run.
 
 | Bench | Runs | Seconds a run | Core-seconds |
 |---|---|---|---|
-| function | 5 | 477 to 523 | 2,530 |
-| pulse | 5 | 454 to 485 | 2,334 |
-| wake (5 corners, 10 mismatch samples) | 15 | 112 to 134 | 1,792 |
-| abort_timeout | 2 | 789 to 804 | 1,593 |
-| abort_pd | 2 | 309 to 336 | 645 |
-| abort_reset | 2 | 297 to 322 | 619 |
-| power_down | 2 | 220 to 227 | 447 |
-| powerup | 2 | 126 to 138 | 264 |
-| droop | 2 | 90 to 93 | 183 |
-| ron | 5 | 31 to 35 | 161 |
-| rx_bandwidth | 5 | 5 to 11 | 43 |
-| isolation | 5 | 6 to 11 | 41 |
+| pulse | 5 | 865 to 925 | 4,469 |
+| function | 5 | 671 to 683 | 3,383 |
+| wake (5 corners, 10 mismatch samples) | 15 | 154 to 277 | 3,086 |
+| abort_timeout | 2 | 1,141 to 1,227 | 2,368 |
+| abort_reset | 2 | 485 to 516 | 1,001 |
+| abort_pd | 2 | 448 to 457 | 905 |
+| powerup | 2 | 235 to 255 | 490 |
+| power_down | 2 | 223 to 236 | 459 |
+| droop | 2 | 145 to 157 | 302 |
+| powerup_channel (10 mismatch samples) | 10 | 14 to 26 | 231 |
+| ron | 5 | 38 to 53 | 215 |
+| leg_select (10 mismatch samples) | 10 | 12 to 14 | 131 |
+| isolation | 5 | 9 to 16 | 67 |
+| rx_bandwidth | 5 | 7 to 17 | 57 |
 | idle | 1 | 9 | 9 |
-| all simulations | 53 | | 10,661 |
+| all simulations of arkos.toml | 73 | | 17,174 |
 
-The logic and reset benches run in Icarus in a few seconds and are not counted.
+The drawn channel's own configuration adds DRC, LVS, extraction and five runs of `channel_bandwidth`, under a minute in all; the logic and reset benches run in Icarus in a few seconds.
+The schematic run took 25.2 min and 10,661 core-seconds.
+The extracted channel takes about the same number of steps, since the cable ladder sets them (11,832 saved time points from 1.15 us in `pulse` at ff_hot, against 11,477 on the schematic), but each step costs about 1.5 times as much, so the run no longer fits the 30-minute aim or the budget of 11,000 core-seconds, and on a 2-core machine it would not end within CI's 120 minutes (pending list).
+One extracted `pulse` at ff_hot, timed alone as soon as the first extraction existed (with each finger a device), took 940 s against about 480 s on the schematic.
 
-The first cut took 54 and 65 minutes on 8 cores for the same run, and about 19,000 core-seconds, summed from the seconds per deck that this README gave then.
-We have not run it on a 2-core machine. At 10,661 core-seconds the simulations would take about 90 minutes there if each run took as long as it did here, which is within CI's 120 but not by much; the runs here shared the memory of eight busy cores, so we expect them to be somewhat faster there.
+### Crossed corners outside CI
 
-### Corner sweep outside CI
+`make crossed` runs each block's shortest bench once at five crossings of the specification's ranges that the locked corners leave out (`signoff/crossed.toml`): slow and cold with the high supplies (ss_cold_high: ss, -40 C, 1.98 V, 5.5 V), fast and hot with the low supplies (ff_hot_low: ff, 125 C, 1.62 V, 4.5 V), and the passives at the opposite extreme of the transistors (ss_hot_low_rc, ff_hot_high_rc, fs_cold_low_rc).
+The table is from the run of 2026-12-21 on the extracted channel, on the design of the CI run above, with three cores shared with that CI run.
+No binding row was missed there; the stretch off isolation is the open item of the design notes.
 
-Rows that name fewer corners were also run at all five corners by `make corners` on 2026-12-21, alone on the machine. The abort decks were run again at tt, ss_cold and fs_cold after the step was held at transmit entry; their ss_hot and ff_hot figures come from the CI run.
-
-| Deck, figure | tt | ss_hot | ss_cold | ff_hot | fs_cold |
+| Bench, figure | ss_cold_high | ff_hot_low | ss_hot_low_rc | ff_hot_high_rc | fs_cold_low_rc |
 |---|---|---|---|---|---|
-| droop, droop_pct (%) | 0.030 | 0.062 | 0.019 | 0.66 | 0.021 |
-| idle, current_ua (uA) | 49.5 | 37.4 | 40.5 | 60.7 | 40.2 |
-| power_down, current_ua (uA) | 1.36 | 1.43 | 1.13 | 3.16 | 1.20 |
-| powerup, gate_max_v (V) | 0.13 | 0.093 | 0.16 | 0.072 | 0.18 |
-| powerup, vddh_settled_ua (uA) | 0.009 | 0.18 | 0.005 | 0.78 | 0.008 |
-| abort_pd, low_voltage_max_v (V) | 1.926 | 1.730 | 1.735 | 2.115 | 1.765 |
-| abort_reset, low_voltage_max_v (V) | 1.926 | 1.730 | 1.735 | 2.115 | 1.765 |
-| abort_timeout, low_voltage_max_v (V) | 1.926 | 1.730 | 1.738 | 2.115 | 1.765 |
-| abort_pd, vgs_max_v (V) | 5.024 | 4.652 | 4.629 | 5.525 | 5.519 |
-| abort_reset, vgs_max_v (V) | 5.045 | 4.652 | 4.629 | 5.557 | 5.547 |
-| abort_timeout, vgs_max_v (V) | 5.026 | 4.652 | 4.629 | 5.527 | 5.524 |
-
-The 5 V gate stress in the abort decks is over 5.5 V at the two corners with vddh at 5.5 V, as in `pulse`; it is the same open item.
+| ron, max_ohm (ohm) | 19.6 | 32.8 | 36.1 | 28.4 | 19.7 |
+| droop, droop_pct (%) | 0.14 | 0.75 | 0.44 | 0.80 | 0.17 |
+| rx_bandwidth, bw_mhz (MHz) | 280 | 214 | 183 | 242 | 205 |
+| isolation, attenuation_db (dB) | 56.0 | 57.8 | 61.3 | 56.5 | 74.7 |
+| leg_select, rx_move_mv (mV) | 65.1 | 53.0 | 40.9 | 37.0 | 40.3 |
+| idle, current_ua (uA) | 49.7 | 49.5 | 49.6 | 45.9 | 53.6 |
+| powerup_channel, gate_max_v (V) | 0.21 | 0.097 | 0.13 | 0.094 | 0.23 |
+| wake, ready_ns (ns) | 880.6 | 880.6 | 880.7 | 880.8 | 880.8 |
+| wake, cap_error_pct (%) | 0 | 0.00004 | 0 | 0.00005 | 0 |
 
 ## Blocks
 
