@@ -58,13 +58,11 @@ def join_fingers(lines):
                            "count": 0, "sums": dict.fromkeys(JUNCTION, 0.0)}
             out.append(None)
         group = groups[key]
-        turned = drain != group["drain"]
-        for terminal, area, perimeter in (("drain", "ad", "pd"), ("source", "as", "ps")):
-            if turned:
-                area, perimeter = {"ad": "as", "as": "ad"}[area], {"pd": "ps", "ps": "pd"}[perimeter]
-            own_area, own_perimeter = ("ad", "pd") if terminal == "drain" else ("as", "ps")
-            group["sums"][own_area] += float(values.get(area, 0))
-            group["sums"][own_perimeter] += float(values.get(perimeter, 0))
+        junction = [float(values.get(name, 0)) for name in JUNCTION]
+        if drain != group["drain"]:
+            junction = junction[2:] + junction[:2]
+        for name, value in zip(JUNCTION, junction):
+            group["sums"][name] += value
         group["count"] += 1
     for (_, gate, body, model, width, length), group in groups.items():
         count = group["count"]

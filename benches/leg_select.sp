@@ -25,7 +25,8 @@ rrx rx_enable rx_source 200
 rtx txbus 0 25
 xelement el 0 element
 
-* seven unselected legs on rx, their elements at vbias through iso and hold
+* seven unselected legs on rx, from their schematic; 0.8 pF stands for each one's pad and element,
+* held at vbias through iso and hold
 viso_high iso_high 0 {vddh}
 xleg_0 core_0 rx vbias iso_high low high low vdd vddh 0 rx_leg
 xleg_1 core_1 rx vbias iso_high low high low vdd vddh 0 rx_leg

@@ -27,7 +27,7 @@ Charge-path gate rise kicked g7
    MPGR is at L 4, so pg rises over a few ns and the kick is about 3 mV in a one-channel deck at ff_hot. It is not zero: a node that a PMOS holds at vddh with its gate at vss reads vddh plus whatever couples into it, so MG7P, with its source at vddh, exceeds 5.5 V at the 5.5 V corners by that much. The row stays open (pending list).
 
 Devices held between the rails
-   Three 5 V devices sit with their gate at one rail and their source at the other, so at vddh 5.5 V they read 5.500 V by construction and any coupling into their drain adds to it. In ``pulse`` at ff_hot on the extracted channel (``signoff sim``, 2026-12-21) they are the only 5 V devices over 5.4 V:
+   Three 5 V devices sit with their gate at one rail and their source at the other, so at vddh 5.5 V they read 5.500 V by construction and any coupling into their drain adds to it. In ``pulse`` at ff_hot on the extracted channel, in the CI run of 2026-12-21 on commit a6fe23d, they are the only 5 V devices over 5.4 V:
 
    .. list-table::
       :header-rows: 1
@@ -39,7 +39,7 @@ Devices held between the rails
       * - MG7P, every channel outside boost
         - gate boost_h at vss, source vddh
         - g7, through MTG and MPG from top, and from pg when pre falls
-        - 5.512 V idle, 5.520 V selected
+        - 5.512 V idle, 5.519 V selected
       * - MOFL, selected channel in boost
         - gate boost_h at vddh, source vss
         - gate_off, through MBOT and MOFF from the pulse edges
@@ -88,7 +88,7 @@ Leg out_gate dipped below vss
 
 Receive bandwidth was set by the pad resistor
    At ss_hot the receive bandwidth was 163 MHz. Doubling either T-switch pair lowered it (158 and 162 MHz), because their capacitance grew faster than their resistance fell, and doubling the isolation switch gave 172 MHz.
-   The pad resistor is six 240 ohm units (40 ohm) instead of four, and the isolation switch is 160 um, which gives 190 MHz at ss_hot and at least 190 MHz at every corner (``rx_bandwidth``, ``signoff sim``, 2026-12-21).
+   The pad resistor is six 240 ohm units (40 ohm) instead of four, and the isolation switch is 160 um, which gives 190 MHz at ss_hot and at least 190 MHz at every corner on the schematic (``rx_bandwidth``, ``signoff sim``, 2026-12-21), and 173 MHz at ss_hot on the extracted channel (CI run of 2026-12-21).
 
 1.8 V pass gates do not conduct cold
    With 0.9 V on the switch, 1.62 V on the gate and the body at vss, a 50 um nfet_01v8_lvt measured 2.9 kohm at ss_cold (threshold 0.81 V against 0.72 V of drive) and a 50 um pfet_01v8 45 kohm.

@@ -130,7 +130,7 @@ The status of each run is in the README's results table and in ``signoff/pending
      - 30 minutes on 8 cores and 120 minutes on 2 are both about 14,400 core-seconds, and the first cut's decks with their mismatch samples need about 18,700 before the build, the flow and any extracted netlist.
      - high
      - A budget of 11,000 core-seconds for all simulations of a whole run, each bench's share in the README. One extracted ``pulse`` is timed as soon as the channel is drawn.
-     - the whole ``signoff run``, summed from its run folders (README); one extracted ``pulse`` at ff_hot took 940 s against about 480 s on the schematic
+     - the whole ``signoff run``, summed from its run folders (README); one extracted ``pulse`` at ff_hot took 940 s, against 454 to 485 s a run on the schematic in the CI run of commit f56a1a5
    * - R24
      - In an idle channel MG7P holds g7 with its gate at vss and its source at vddh, so it reads 5.500 V at the 5.5 V corners by construction, and each femtofarad of coupling from txbus into g7 adds about 20 mV.
      - high

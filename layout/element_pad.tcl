@@ -13,12 +13,7 @@ variable dx; variable dy; variable x; variable x0; variable x1
 proc place {name x y device args} {
     box 0 0 0 0
     magic::gencell sky130::sky130_fd_pr__$device $name {*}$args
-    select cell $name
-    lassign [box values] x0 y0 x1 y1
-    set w [magic::i2u [expr {$x1-$x0}]]
-    set h [magic::i2u [expr {$y1-$y0}]]
-    move to [um [expr {$x-$w/2.0}]] [um [expr {$y-$h/2.0}]]
-    select clear
+    centre $name $x $y
 }
 
 # Floorplan

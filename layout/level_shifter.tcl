@@ -21,15 +21,6 @@ proc track {y x0 x1} {
     rect m1 [expr {$x0-0.16}] [expr {$y-0.13}] [expr {$x1+0.16}] [expr {$y+0.13}]
 }
 
-# Move a kit cell so that its centre is at x y
-proc centre {name x y} {
-    select cell $name
-    lassign [box values] x0 y0 x1 y1
-    set w [magic::i2u [expr {$x1-$x0}]]
-    set h [magic::i2u [expr {$y1-$y0}]]
-    move to [um [expr {$x-$w/2.0}]] [um [expr {$y-$h/2.0}]]
-    select clear
-}
 
 # 5 V MOS in its guard ring. PMOS gates are contacted below the channel and
 # the ring has metal1 on top; NMOS gates above, ring metal1 below.

@@ -30,5 +30,15 @@ proc pin {name layer x0 y0 x1 y1 n} {
     port make $n
 }
 
-namespace export um rect via1 via2 pin
+# Move a kit cell so that its centre is at x y
+proc centre {name x y} {
+    select cell $name
+    lassign [box values] x0 y0 x1 y1
+    set w [magic::i2u [expr {$x1-$x0}]]
+    set h [magic::i2u [expr {$y1-$y0}]]
+    move to [um [expr {$x-$w/2.0}]] [um [expr {$y-$h/2.0}]]
+    select clear
+}
+
+namespace export um rect via1 via2 pin centre
 }

@@ -22,15 +22,6 @@ proc vwire {layer x y0 y1 {hw 0.13}} {
     rect $layer [expr {$x-$hw}] [expr {min($y0,$y1)-0.16}] [expr {$x+$hw}] [expr {max($y0,$y1)+0.16}]
 }
 
-# Place a kit cell with its bounding box centred at x y
-proc centre {name x y} {
-    select cell $name
-    lassign [box values] x0 y0 x1 y1
-    set w [magic::i2u [expr {$x1-$x0}]]
-    set h [magic::i2u [expr {$y1-$y0}]]
-    move to [um [expr {$x-$w/2.0}]] [um [expr {$y-$h/2.0}]]
-    select clear
-}
 
 # 5 V MOS in its guard ring. Style "both" has gate contacts at both ends of
 # every finger; style "one" has them on the channel side only (NMOS top, PMOS

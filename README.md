@@ -19,7 +19,7 @@ Because the probe cable carries only four lines, the relay multiplexer moves fro
 
 The figures are from the CI run of 2026-12-21 on commit a6fe23d: `.ci/run` in a fresh clone with an empty HOME, which ran both configurations whole and took 40.2 min on 8 cores.
 `signoff run signoff/arkos.toml` ended SIGNOFF OPEN and `signoff run signoff/channel.toml` SIGNOFF PASS.
-Every bench simulates the channel from its extraction in all eight positions, and the transmit pad, rail clamp, bias divider and sequencer from their schematics, synthesised netlist or RTL; signoff reports such a mixed run as "on the schematic".
+Every whole-macro bench simulates the channel from its extraction in all eight positions, and the transmit pad, rail clamp, bias divider and sequencer from their schematics, synthesised netlist or RTL; signoff reports such a mixed run as "on the schematic". The one-channel decks `leg_select` and `powerup_channel` simulate one extracted channel, and `leg_select` adds seven idle legs from their schematic.
 Worst is the worst figure over the corners or samples that the row names; a stretch row gates nothing.
 
 | Row | Limit | Worst | Corner | Channel | Status |
@@ -85,7 +85,7 @@ In this run three cores were also busy with `make crossed` for its first 23 minu
 The drawn channel's own configuration adds DRC, LVS, extraction and five runs of `channel_bandwidth`, under a minute in all; the logic and reset benches run in Icarus in a few seconds.
 The schematic run took 25.2 min and 10,661 core-seconds.
 The extracted channel takes about the same number of steps, since the cable ladder sets them (11,832 saved time points from 1.15 us in `pulse` at ff_hot, against 11,477 on the schematic), but each step costs about 1.5 times as much, so the run no longer fits the 30-minute aim or the budget of 11,000 core-seconds, and on a 2-core machine it would not end within CI's 120 minutes (pending list).
-One extracted `pulse` at ff_hot, timed alone as soon as the first extraction existed (with each finger a device), took 940 s against about 480 s on the schematic.
+One extracted `pulse` at ff_hot, timed alone as soon as the first extraction existed (with each finger a device), took 940 s, against 454 to 485 s a run on the schematic in the CI run of commit f56a1a5.
 
 ### Crossed corners outside CI
 
@@ -122,7 +122,7 @@ No binding row was missed there; the stretch off isolation is the open item of t
 
 The channel is drawn in Magic by one short Tcl script a cell, which places the kit's devices and paints the wiring (`make layout`); the build fails on any line that Magic or the kit's generators write to stderr.
 It is 187 x 86 um.
-Every bench simulates the channel from its extraction (capacitance only) in all eight positions, and the rest of the macro from the schematics.
+Every whole-macro bench simulates the channel from its extraction (capacitance only) in all eight positions, and the rest of the macro from the schematics.
 The netlist it simulates is Magic's extraction with two changes made by `arkos/extracted.py`: the kit diodes get the `rs_int=0` that the schematics give them, and the fingers of each MOS are joined into one device with `m` fingers.
 
 ![channel layout](doc/channel_layout.png)
