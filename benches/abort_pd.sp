@@ -14,7 +14,8 @@ vvdd vdd 0 {vdd}
 vvddh vddh 0 {vddh}
 
 * clock, reset and requests
-vclk clk 0 pulse(0 {vdd} 0 0.5n 0.5n 9.5n 20n)
+* the clock's 0.5 ns edges (10 to 90 %) come from tanh, so they set no breakpoints
+bclk clk 0 v = {vdd} * 0.5 * (1 + tanh(14 * sin(2 * pi * 50e6 * (time - 0.25n))))
 vrst rst_n 0 pwl(0 0 100n 0 100.5n {vdd})
 vpd pd 0 pwl(0 {vdd} 200n {vdd} 200.5n 0 1350n 0 1350.5n {vdd})
 vsel0 sel_0 0 {vdd}
@@ -28,6 +29,10 @@ xentry_limit step_limit start=1295n
 vpulse pulse_source 0 pulse(0 4.5 1400n 2n 2n 36n 1)
 xstep_limit step_limit start=1399n
 
+* pulser through 50 ohm and the cable
+rpulser pulse_source cable_near 50
+xcable cable_near txin cable
+
 * no echoes
 vecho_0 echo_0 0 0
 vecho_1 echo_1 0 0
@@ -38,6 +43,9 @@ vecho_5 echo_5 0 0
 vecho_6 echo_6 0 0
 vecho_7 echo_7 0 0
 
+* gear integration damps the cable ladder's modes near its cutoff, which set the trapezoidal step;
+* every figure of this deck moved by under 0.2 % of its limit against trapezoidal at ff_hot and ss_hot (design notes)
+.options method=gear
 .control
 * ngspice lowers trtol from 7 to 1 for the whole circuit once an XSPICE model is in it;
 * its models here are digital and its bridges only ramp, so we keep the default of the other decks

@@ -14,7 +14,10 @@ vvdd vdd 0 {vdd}
 vvddh vddh 0 {vddh}
 
 * clock, reset and requests
-vclk clk 0 pulse(0 {vdd} 0 0.5n 0.5n 9.5n 20n)
+* the clock's 0.5 ns edges (10 to 90 %) come from tanh, so they set no breakpoints. From 1500 to
+* 2500 ns it runs at 500 MHz (0.05 ns edges), so 450 of the 512 clocks in transmit pass in 1 us and the time-out
+* lands 9 us sooner; the sequencer bench times the time-out itself
+bclk clk 0 v = {vdd} * 0.5 * (1 + tanh(14 * sin(2 * pi * (50e6 * (time - 0.25n) + 450e6 * min(max(time - 1500n, 0), 1000n)))))
 vrst rst_n 0 pwl(0 0 100n 0 100.5n {vdd})
 vpd pd 0 pwl(0 {vdd} 200n {vdd} 200.5n 0)
 vsel0 sel_0 0 {vdd}
@@ -25,8 +28,12 @@ vreq tx_req 0 pwl(0 0 1200n 0 1200.5n {vdd})
 xentry_limit step_limit start=1295n
 
 * pulse: 0 to 4.5 V open circuit, 38 ns between 50% points, 2 ns edges
-vpulse pulse_source 0 pulse(0 4.5 11560n 2n 2n 36n 1)
-xstep_limit step_limit start=11559n
+vpulse pulse_source 0 pulse(0 4.5 2560n 2n 2n 36n 1)
+xstep_limit step_limit start=2559n
+
+* pulser through 50 ohm and the cable
+rpulser pulse_source cable_near 50
+xcable cable_near txin cable
 
 * no echoes
 vecho_0 echo_0 0 0
@@ -38,12 +45,15 @@ vecho_5 echo_5 0 0
 vecho_6 echo_6 0 0
 vecho_7 echo_7 0 0
 
+* gear integration damps the cable ladder's modes near its cutoff, which set the trapezoidal step;
+* every figure of this deck moved by under 1 % of its limit against trapezoidal at ff_hot and ss_hot (design notes)
+.options method=gear
 .control
 * ngspice lowers trtol from 7 to 1 for the whole circuit once an XSPICE model is in it;
 * its models here are digital and its bridges only ramp, so we keep the default of the other decks
 set xtrtol=7
 set filetype=binary
-tran 0.1n 11.9u 1.15u 5n
+tran 0.1n 2.9u 1.15u 5n
 write abort_timeout.raw
 .endc
 .end

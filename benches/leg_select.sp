@@ -28,13 +28,13 @@ xelement el 0 element
 * seven unselected legs on rx, from their schematic; 0.8 pF stands for each one's pad and element,
 * held at vbias through iso and hold
 viso_high iso_high 0 {vddh}
-xleg_0 core_0 rx vbias iso_high low high low vdd vddh 0 rx_leg
-xleg_1 core_1 rx vbias iso_high low high low vdd vddh 0 rx_leg
-xleg_2 core_2 rx vbias iso_high low high low vdd vddh 0 rx_leg
-xleg_3 core_3 rx vbias iso_high low high low vdd vddh 0 rx_leg
-xleg_4 core_4 rx vbias iso_high low high low vdd vddh 0 rx_leg
-xleg_5 core_5 rx vbias iso_high low high low vdd vddh 0 rx_leg
-xleg_6 core_6 rx vbias iso_high low high low vdd vddh 0 rx_leg
+xleg_0 core_0 rx vbias iso_high low low high low vdd vddh 0 rx_leg
+xleg_1 core_1 rx vbias iso_high low low high low vdd vddh 0 rx_leg
+xleg_2 core_2 rx vbias iso_high low low high low vdd vddh 0 rx_leg
+xleg_3 core_3 rx vbias iso_high low low high low vdd vddh 0 rx_leg
+xleg_4 core_4 rx vbias iso_high low low high low vdd vddh 0 rx_leg
+xleg_5 core_5 rx vbias iso_high low low high low vdd vddh 0 rx_leg
+xleg_6 core_6 rx vbias iso_high low low high low vdd vddh 0 rx_leg
 cidle_0 core_0 0 0.8p
 cidle_1 core_1 0 0.8p
 cidle_2 core_2 0 0.8p

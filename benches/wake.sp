@@ -12,7 +12,8 @@ vvdd vdd 0 {vdd}
 vvddh vddh 0 {vddh}
 
 * clock and reset; pd released at 80 ns
-vclk clk 0 pulse(0 {vdd} 0 0.5n 0.5n 9.5n 20n)
+* the clock's 0.5 ns edges (10 to 90 %) come from tanh, so they set no breakpoints
+bclk clk 0 v = {vdd} * 0.5 * (1 + tanh(14 * sin(2 * pi * 50e6 * (time - 0.25n))))
 vrst rst_n 0 pwl(0 0 40n 0 40.5n {vdd})
 vpd pd 0 pwl(0 {vdd} 80n {vdd} 80.5n 0)
 vsel0 sel_0 0 0
@@ -20,6 +21,10 @@ vsel1 sel_1 0 0
 vsel2 sel_2 0 0
 vreq tx_req 0 0
 vpulse pulse_source 0 0
+
+* pulser at rest; no pulse travels here, so the cable is the lossless line
+rpulser pulse_source cable_near 50
+xcable cable_near txin cable_line
 
 * no echoes
 vecho_0 echo_0 0 0

@@ -134,6 +134,18 @@ Inverter saw 1.986 V at ff_hot
    Coupling from the leg input through the discharge device lifted an inverter output above vdd.
    The discharge device went from 10 um to 6 um and its driver pull-down to 8 um.
 
+Isolation switch's charge pulled vbias below vss
+   When pd or reset lands during a transmit, the seven idle legs' iso gates fall from 5.5 V together while the divider parks vbias, and the channel and overlap charge of each 160 um Miso landed on mid, which the hold switches tie to vbias. vbias and every idle mid went to -0.28 V at ff_hot, so Mhold_p saw 2.258 V and Mhold_n 2.26 V gate to source. At transmit entry the same charge moved the selected mid from 0.97 to 0.80 V.
+   A dummy 5 V NMOS of W 80 and L 1, with source and drain on mid, is driven by the iso shifter's complement (a new leg port, iso_b), and cancels the net charge on mid at ff_hot. vbias now stays 0.16 V above vss at power-down. Delaying the dummy's gate through 8 or 16 kohm made it worse (-0.07 and -0.12 V), because vbias reaches its minimum at Miso's own edge. L 1 gives more cancelling charge for the capacitance that the off dummy adds to mid in receive, which costs 2 MHz of receive bandwidth.
+
+hold_on gate's stack node floated in transmit
+   In transmit all three pull-down devices of the hold_on gate are off, so its stack node floated, and the falling iso_h (0.1 fF of wiring) and rx_enable (1 fF) kicked it to -0.067 V. Mhold_on_1n then saw 2.049 V at ff_hot.
+   The hold_b device now sits at the output with the other two below it, so the node charges from hold_on before hold_b falls, and a minimum NMOS keeper from vdd, gated by hold_gate, holds it a threshold below vdd whenever hold is high. It leaks about 1 nA a leg at ff_hot.
+
+Off isolation lost to the hold pair's own strips
+   The extracted channel read 56.4 dB of off isolation at ff_hot against 98 dB on the schematic, through 7.6 fF between the leg's vbias and mid bands. A vss shield between the bands gained only 0.15 fF: 5.8 fF was the hold pair's own full-length metal1 strips, which alternate mid and vbias.
+   Each strip now keeps its metal1 on its own band's half, with the shield between the bands, which brought the coupling to 3.1 fF and the isolation to 62.5 dB at ff_hot (``signoff sim``, 2026-12-21). In the generator's partial via coverage a "+" anchors the strip's metal at the bottom and a "-" at the top; with the signs the wrong way round the mid strips first had no contact under their band.
+
 Layout
 ------
 
@@ -259,6 +271,61 @@ Whole-macro decks took small steps
 
    The ladder still sets a step of about 0.27 ns wherever it rings, and it stays as specified.
 
+The cable ladder set the step on the extracted channel
+   The first CI run on the extracted channel took 40.3 min and 17,287 core-seconds of simulation, against a budget of 11,000. ``rusage`` on the wake deck gives 71 % of the time in device loading, 2.7 iterations a step and 6,968 equations, so the cost is the number of steps. Between clock edges every whole-macro deck stepped 0.26 to 0.31 ns. Counted in accepted steps, ``wake`` at tt took 4,216 with the ladder, 2,826 with a lossless line in its place, 2,069 with the cable shorted, 2,532 with gear integration, and 2,329 with the ladder on the schematic channel. So the ladder's modes near its cutoff, which the extracted channel's coupling keeps ringing, set the step, and each clock edge, as four breakpoints a period, adds about nine steps.
+   We kept a change only where every figure of the deck moved by less than 1 % of its limit against the run before, at tt and ff_hot, or at the deck's own two corners. Each line below is one ``signoff sim`` run of the deck at a corner on the extracted channel of commit 89c5486, against the clean-clone CI run of that commit.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Deck
+        - Change
+        - Corners
+        - Largest move
+        - Kept
+      * - pulse
+        - ``xmu=0.45``
+        - ff_hot
+        - rx_move_mv 31.85 to 25.02, element_pct 108.94 to 108.26
+        - no
+      * - pulse
+        - gear
+        - ff_hot
+        - low_voltage_max_v 2.049 to 2.071, rx_move_mv 31.85 to 30.04
+        - no
+      * - pulse
+        - tanh clock and device bypass
+        - tt
+        - low_voltage_max_v 1.879 to 1.910, at a release dip (1521 ns) outside the held windows
+        - no
+      * - pulse
+        - tanh clock, device bypass, held windows of 40 ns in place of 80
+        - tt, ff_hot, ss_cold
+        - rx_move_mv 37.45 to 37.04 at ss_cold (0.4 % of the limit); accepted steps after 1.15 us 11,812 to 8,163 at ff_hot
+        - yes
+      * - function
+        - tanh clock, gear, device bypass
+        - tt, ff_hot
+        - tx_pct 108.92 to 108.97 at tt; accepted steps 16,957 to 8,955 at ff_hot
+        - yes
+      * - wake
+        - tanh clock, lossless line
+        - tt, ff_hot
+        - ready_ns 880.81 to 881.56 at tt; accepted steps 4,216 to 1,954
+        - yes
+      * - abort_pd, abort_reset
+        - tanh clock, gear
+        - ff_hot, ss_hot
+        - vgs_max_v 4.7415 to 4.7442 at ss_hot
+        - yes
+      * - abort_timeout
+        - 500 MHz clock for 1 us of the transmit, gear
+        - ff_hot, ss_hot
+        - low_voltage_max_v 2.049 to 2.068 at ff_hot (0.94 % of the limit), vds_max_v 9.887 to 9.819
+        - yes
+
+   The clock is ``{vdd} * 0.5 * (1 + tanh(14 * sin(2 * pi * 50e6 * t)))``: its edges take 0.5 ns from 10 to 90 %, as the test conditions ask, but a behavioural source sets no breakpoints. Only the sequencer's input bridge sees it. The lossless line stands in for the ladder only in ``wake``, where no pulse travels on the cable; in ``power_down`` it made the run slower (257 s against 195 s), so the ladder stays there. In ``abort_timeout`` the time-out now lands 9 us sooner because 450 of the 512 clocks pass at 500 MHz: the analog circuit sees a transmit of about 1.2 us in place of 10.24 us, which only shortens the gate's droop (0.95 % at ff_hot over the full phase), and the sequencer bench checks the count of 512. Gear and bypass stay out of ``pulse`` because they moved its sub-ns peaks, and the lead-in before each transmit stays as it was: starting the transmit one clock after ready, with vbias less settled, moved rx_move_mv at ff_hot from 31.8 to 41.1 mV.
+
 Return to receive read high at the cable's step
    After the leg changes above, ``pulse`` at ff_hot put a 1.8 V device at 2.23 V at the return to receive (2561 ns), where the step was the cable's 0.27 ns, and at 2.08 V in the run before, with no change in the leg. The same run in plain ngspice with the step held near 0.05 ns from 2535 ns read 2.05 V, and every other figure moved by less than 0.2 % of its limit (rx_move_mv from 34.46 to 34.29).
    ``pulse`` holds the step there as well.
@@ -271,7 +338,7 @@ Bench order did not set the start order
    Its row now leads the own rows, and the whole run ended 9 minutes sooner.
 
 Sparse solver
-   ``klu`` gives the same figures as the default solver and runs the on-resistance deck 30 % faster; device bypass moved figures, so it stays off.
+   ``klu`` gives the same figures as the default solver and runs the on-resistance deck 30 % faster. Device bypass moved figures when it was first tried, so it stays off except in the two decks where the table above shows it harmless.
 
 Raw files of 300 MB
    Saving every node of a whole-macro transmit wrote 2615 vectors.

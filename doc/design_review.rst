@@ -3,7 +3,7 @@ Design review
 
 The plan was reviewed before design work by reviewers who saw only the requirements and the plan.
 Each row below is a case that breaks the plan, with its fix and the run that shows the fix.
-Rows R14 to R16 come from a second reading of the plan, R17 to R21 are changes we made to the plan while building it, R22 to R27 come from a reading of the first cut together with the plan for the drawn channel, and R28 to R33 are cases and changes of our own from closing the corners.
+Rows R14 to R16 come from a second reading of the plan, R17 to R21 are changes we made to the plan while building it, R22 to R27 come from a reading of the first cut together with the plan for the drawn channel, R28 to R33 are cases and changes of our own from closing the corners, and R34 comes from the extracted channel's abort runs.
 The status of each run is in the README's results table and in ``signoff/pending``.
 
 .. list-table::
@@ -179,6 +179,11 @@ The status of each run is in the README's results table and in ``signoff/pending
    * - R33
      - The plan holds every 1.8 V device under 1.98 V. At ff_hot vdd is 1.98 V itself, so any node of a 1.8 V gate that moves past its rail while its input switches breaks the bound, and every CMOS output does so by a few mV to tens of mV for a finite input edge.
      - medium
-     - The large excursions are removed: the leg's out_gate dip (138 mV) and a floating stack node's kick. The pulse deck's figure is gated by an own goal as well. What is left stays open with its figure.
+     - The large excursions are removed in three steps: the leg's out_gate dip (138 mV), the hold_on gate's stack node left floating in transmit (now held by a keeper), and the isolation switch's charge that pulled vbias and every idle mid to -0.28 V at power-down (now cancelled by a dummy switch, R34). The pulse deck's figure is gated by an own goal as well. What is left is the edge overshoot itself, 40 to 60 mV at ff_hot, and stays open with its figure.
      - own rows ``pulse_low_voltage`` and the three abort rows; open (pending list)
+   * - R34
+     - When pd or reset lands during a transmit, the seven idle legs' 160 um isolation switches turn off together and their charge drives vbias and every idle mid to -0.28 V at ff_hot, so the hold switches see 2.26 V.
+     - high
+     - A dummy 5 V NMOS on mid, driven by the iso shifter's complement, cancels the charge; the hold_on stack node gets a keeper, and the hold pair's strips keep their metal on their own bands, which also brings the off isolation over 60 dB.
+     - ``abort_pd`` and ``abort_reset`` at ff_hot and ss_hot; ``isolation`` at every corner
 

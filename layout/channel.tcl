@@ -30,6 +30,17 @@ proc pin {name layer x0 y0 x1 y1 n} {
     port make $n
 }
 
+# a shifter output: metal1 from x0 to the riser at x, metal2 up to the band at
+# y and along it to the leg's pin column at xPin, metal3 down to the pin at yPin
+proc up_and_over {x0 ys x y xPin yPin} {
+    rect m1 $x0 [expr {$ys-0.13}] [expr {$x+0.16}] [expr {$ys+0.13}]
+    via1 $x $ys
+    rect m2 [expr {$x-0.15}] [expr {$ys-0.16}] [expr {$x+0.15}] [expr {$y+0.2}]
+    rect m2 [expr {$x-0.15}] [expr {$y-0.2}] [expr {$xPin+0.14}] [expr {$y+0.2}]
+    via2 $xPin $y
+    rect m3 [expr {$xPin-0.2}] [expr {$yPin-0.4}] [expr {$xPin+0.2}] [expr {$y+0.25}]
+}
+
 # ---------------------------------------------------------------------
 # Floorplan, 187.0 x 86.0
 # Left column: level shifters boost (bottom), pre (flipped, vdd rails
@@ -177,7 +188,7 @@ foreach {net x y} [list \
 
 # Leg controls straight up
 variable yRt [expr {$yR+49.185}]
-foreach {net x} {dis 1.30 hold 6.10 vbias 21.66 rx_enable 25.30} {
+foreach {net x} {dis 1.30 hold 6.10 vbias 21.66 rx_enable 27.70} {
     set x [expr {$xR+$x}]
     rect m3 [expr {$x-0.2}] [expr {$yRt-0.4}] [expr {$x+0.2}] $H
 }
@@ -186,13 +197,13 @@ foreach {net x} {dis 1.30 hold 6.10 vbias 21.66 rx_enable 25.30} {
 # leg's iso pin
 variable xIso [expr {$xR+10.92}]
 variable yIso 84.0
-set ys [expr {$yL+43.6+10.56}]
-rect m1 [expr {$xLr-0.3}] [expr {$ys-0.13}] [expr {$xTk+0.16}] [expr {$ys+0.13}]
-via1 $xTk $ys
-rect m2 [expr {$xTk-0.15}] [expr {$ys-0.16}] [expr {$xTk+0.15}] [expr {$yIso+0.2}]
-rect m2 [expr {$xTk-0.15}] [expr {$yIso-0.2}] [expr {$xIso+0.14}] [expr {$yIso+0.2}]
-via2 $xIso $yIso
-rect m3 [expr {$xIso-0.2}] [expr {$yRt-0.4}] [expr {$xIso+0.2}] [expr {$yIso+0.25}]
+up_and_over [expr {$xLr-0.3}] [expr {$yL+43.6+10.56}] $xTk $yIso $xIso $yRt
+
+# iso_hb: up the gap beside iso_h and along a metal2 band just under it to the
+# leg's iso_b pin
+variable xIsoB [expr {$xR+51.12}]
+variable yIsoB 83.3
+up_and_over [expr {$xLr-0.3}] [expr {$yL+43.6+12.56}] [expr {$xTk+0.7}] $yIsoB $xIsoB $yRt
 
 # rx: the leg's output on its own metal2 run up the right side
 variable xRx 184.5
@@ -206,7 +217,7 @@ pin pad m4 $xPd0 0 $xPd1 1.0 2
 pin rx m2 [expr {$xRx-0.25}] [expr {$H-0.5}] [expr {$xRx+0.25}] $H 3
 set n 4
 foreach {net x} [list vbias [expr {$xR+21.66}] pre 1.4 boost 0.5 iso 2.3 \
-        dis [expr {$xR+1.30}] hold [expr {$xR+6.10}] rx_enable [expr {$xR+25.30}]] {
+        dis [expr {$xR+1.30}] hold [expr {$xR+6.10}] rx_enable [expr {$xR+27.70}]] {
     pin $net m3 [expr {$x-0.2}] [expr {$H-0.5}] [expr {$x+0.2}] $H $n
     incr n
 }

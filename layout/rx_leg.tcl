@@ -255,9 +255,11 @@ namespace eval rx_leg {
 device Mdis nfet_g5v0d10v5 6 0.5 1 0.8 0 topc 1 botc 0 viagb 100
 device Miso nfet_g5v0d10v5 160 0.5 16 [expr {$D(Mdis,xr) + 0.8}] 0 viagb 100
 
-# hold pair
-device Mhold_n nfet_01v8_lvt 20 0.15 2 [expr {$D(Miso,xr) + 1.5}] 0 viagb 100
-device Mhold_p pfet_01v8 20 0.25 2 [expr {$D(Mhold_n,xr) + 0.7}] 0 viagt 100
+# Hold pair. Its strips alternate mid and vbias, so each keeps metal1 only on its
+# own band's half. Full-length strips put 5.8 fF between vbias and mid, and vbias
+# carries every idle element's echo.
+device Mhold_n nfet_01v8_lvt 20 0.15 2 [expr {$D(Miso,xr) + 1.5}] 0 viagb 100 viasrc -45 viadrn +45
+device Mhold_p pfet_01v8 20 0.25 2 [expr {$D(Mhold_n,xr) + 0.7}] 0 viagt 100 viasrc -45 viadrn +45
 
 # T-switch: mid pair and out pair mirrored about tee, NMOS in one isolated p-well
 device Mmid_p pfet_01v8_lvt 80 0.35 8 [expr {$D(Mhold_p,xr) + 0.6}] 0 viagt 100
@@ -346,7 +348,7 @@ foreach n {Mhold_n Mhold_p Mmid_p Mmid_n Mout_n Mout_p} {
 }
 strips Mshunt 1 $band_t0 $band_t1
 rect metal2 0 $band_t0 [expr {[sx Miso 15] + 0.3}] $band_t1
-rect metal2 [expr {[sx Mhold_n 0] - 0.3}] $band_t0 [expr {[sx Mhold_p 2] + 0.3}] $band_t1
+rect metal2 [expr {[sx Mhold_n 1] - 0.3}] $band_t0 [expr {[sx Mhold_p 1] + 0.3}] $band_t1
 rect metal2 [expr {[sx Mmid_p 0] - 0.3}] $band_t0 [expr {[sx Mshunt 1] + 0.3}] $band_t1
 rect metal2 [expr {[sx Miso 0] - 0.3}] $band_b0 [expr {[sx Mmid_n 16] + 0.3}] $band_b1
 rect metal2 [expr {[sx Mout_n 0] - 0.3}] $band_b0 $width $band_b1
@@ -363,21 +365,22 @@ set columns {
      3.7 {Mdis_2_p 2 0.25 1}       {Mdis_2_n 8 0.15 1}       {dis_b dis_b}         {vdd vss}               {dis_gate dis_gate}
      6.1 {Mhold_1_p 2 0.25 1}      {Mhold_1_n 1 0.15 1}      {hold hold}           {vdd vss}               {hold_b hold_b}
      8.5 {Mhold_2_p 4 0.25 1}      {Mhold_2_n 2 0.15 1}      {hold_b hold_b}       {vdd vss}               {hold_gate hold_gate}
-    10.9 {Mhold_on_3p 2 0.25 1}    {Mhold_on_3n 0.42 0.15 1} {hold_b hold_b}       {vdd vss}               {hold_on ~hold_on_n}
-    13.3 {Mhold_on_1p 2 0.25 1}    {Mhold_on_1n 2 0.15 1}    {rx rx}               {vdd hold_on_n}         {~hold_on_p hold_on}
-    15.7 {Mhold_on_2p 2 0.25 1}    {Mhold_on_2n 2 0.15 1}    {out_gate out_gate}   {~hold_on_p hold_on_n}  {hold_on hold_on}
-    18.1 {Mhold_on_inv_p 2 0.25 1} {Mhold_on_inv_n 1 0.15 1} {hold_on hold_on}     {vdd vss}               {hold_on_b hold_on_b}
-    20.5 {Mmid_tg_p 8 0.25 1}      {Mmid_tg_n 4 0.15 1}      {vss_ch vdd_ch}       {hold_gate hold_gate}   {mid_gate_b mid_gate_b}
-    22.9 {Mmid_drv_p 8 0.25 1}     {Mmid_drv_n 4 0.15 1}     {hold_gate hold_gate} {vdd vss}               {mid_gate mid_gate}
-    25.3 {Mrx_1_p 2 0.25 1}        {Mrx_1_n 1 0.15 1}        {rx rx}               {vdd vss}               {rx_b rx_b}
-    27.7 {Mrx_2_p 12 0.25 1}       {Mrx_2_n 12 0.15 1}       {rx_b rx_b}           {vdd vss}               {rx_buf rx_buf}
-    30.1 {Mout_tg_p 12 0.25 1}     {Mout_tg_n 8 0.15 1}      {vss_ch vdd_ch}       {rx_buf rx_buf}         {out_gate out_gate}
-    32.5 -                         {Mout_drv_n 4 0.15 1}     {- rx_buf}            {- vss}                 {- out_gate_b}
-    37.7 {Mshunt_on_1p 2 0.25 1}   {Mshunt_on_1n 1 0.15 1}   {hold_b hold_b}       {vdd vss}               {~shunt_on_p shunt_gate}
-    40.1 {Mshunt_on_2p 2 0.25 1}   {Mshunt_on_2n 1 0.15 1}   {mid_gate mid_gate}   {~shunt_on_p vss}       {shunt_gate shunt_gate}
+    10.9 {Mhold_on_3p 2 0.25 1}    {Mhold_on_3n 0.42 0.15 1} {hold_b hold_b}       {vdd hold_on}           {hold_on ~hold_on_n}
+    13.3 {Mhold_on_1p 2 0.25 1}    {Mhold_on_1n 2 0.15 1}    {rx rx}               {vdd hold_on_n}         {~hold_on_p vss}
+    15.7 {Mhold_on_2p 2 0.25 1}    {Mhold_on_2n 2 0.15 1}    {out_gate out_gate}   {~hold_on_p hold_on_n}  {hold_on vss}
+    18.1 -                         {Mhold_on_keep 0.42 0.15 1} {- hold_gate}       {- vdd_ch}              {- hold_on_n}
+    20.5 {Mhold_on_inv_p 2 0.25 1} {Mhold_on_inv_n 1 0.15 1} {hold_on hold_on}     {vdd vss}               {hold_on_b hold_on_b}
+    22.9 {Mmid_tg_p 8 0.25 1}      {Mmid_tg_n 4 0.15 1}      {vss_ch vdd_ch}       {hold_gate hold_gate}   {mid_gate_b mid_gate_b}
+    25.3 {Mmid_drv_p 8 0.25 1}     {Mmid_drv_n 4 0.15 1}     {hold_gate hold_gate} {vdd vss}               {mid_gate mid_gate}
+    27.7 {Mrx_1_p 2 0.25 1}        {Mrx_1_n 1 0.15 1}        {rx rx}               {vdd vss}               {rx_b rx_b}
+    30.1 {Mrx_2_p 12 0.25 1}       {Mrx_2_n 12 0.15 1}       {rx_b rx_b}           {vdd vss}               {rx_buf rx_buf}
+    32.5 {Mout_tg_p 12 0.25 1}     {Mout_tg_n 8 0.15 1}      {vss_ch vdd_ch}       {rx_buf rx_buf}         {out_gate out_gate}
+    34.9 -                         {Mout_drv_n 4 0.15 1}     {- rx_buf}            {- vss}                 {- out_gate_b}
+    40.1 {Mshunt_on_1p 2 0.25 1}   {Mshunt_on_1n 1 0.15 1}   {hold_b hold_b}       {vdd vss}               {~shunt_on_p shunt_gate}
+    42.5 {Mshunt_on_2p 2 0.25 1}   {Mshunt_on_2n 1 0.15 1}   {mid_gate mid_gate}   {~shunt_on_p vss}       {shunt_gate shunt_gate}
 }
 # the out driver PMOS is taller than the row; it stands alone and the tracks cross it
-set tall_x 34.9
+set tall_x 37.3
 set tall {Mout_drv_p 24 0.25 1}
 
 # channel tracks, low to high; the TG gates need vss lowest and vdd highest
@@ -409,6 +412,7 @@ set yslot [expr {$Y(ch0) + 0.3 + 0.6 * $slot}]
 set nbot [expr {$yslot + 0.7}]
 set nh 0
 foreach {cx p n g l r} $columns {
+    if {$n eq "-"} continue
     place_n $cx $n $nbot
     set nn [lindex $n 0]
     set nh [expr {max($nh, $D($nn,yt) - $D($nn,yb))}]
@@ -417,6 +421,7 @@ set vss_t0 [expr {max($nbot + $nh - 0.1, $D(Mout_drv_p,yt) + 0.2)}]
 set vss_t1 [expr {$vss_t0 + 1.2}]
 set Y(vss_t0) $vss_t0
 foreach {cx p n g l r} $columns {
+    if {$n eq "-"} continue
     set nn [lindex $n 0]
     shift $nn 0 [expr {$vss_t0 + 0.1 - $D($nn,yt)}]
 }
@@ -473,6 +478,10 @@ lappend T(vss_ch) $xs
 rect via2 [expr {$xs - 0.14}] [expr {[ty vss_ch] - 0.14}] [expr {$xs + 0.14}] [expr {[ty vss_ch] + 0.14}]
 rect metal2 [expr {$xs - 0.25}] [expr {[ty vss_ch] - 0.21}] [expr {$xs + 0.25}] [expr {[ty vss_ch] + 0.21}]
 
+# vss shield between the vbias and mid bands, off the strap
+rect metal2 [expr {$xs - 0.25}] [expr {$yc - 0.25}] [expr {[sx Mhold_p 2] + 0.3}] [expr {$yc + 0.25}]
+rect via2 [expr {$xs - 0.14}] [expr {$yc - 0.14}] [expr {$xs + 0.14}] [expr {$yc + 0.14}]
+
 # vdd to the TG NMOS gates
 set xv [expr {$D(Mhold_p,xr) + 0.4}]
 stack $xv [expr {($vdd0 + $vdd1) / 2}] [ty vdd_ch]
@@ -492,6 +501,27 @@ set xvb [expr {($D(Mhold_n,xr) + $D(Mhold_p,xl)) / 2}]
 rect metal3 [expr {$xvb - 0.2}] [expr {$band_t0 + 1.0}] [expr {$xvb + 0.2}] $vss_t1
 rect via2 [expr {$xvb - 0.14}] [expr {$band_t0 + 1.06}] [expr {$xvb + 0.14}] [expr {$band_t0 + 1.34}]
 
+# iso charge compensation right of the control columns, its ring on the top rail
+device Miso_dummy nfet_g5v0d10v5 80 1 8 [expr {$D(Mshunt_on_2n,xr) + 2.0}] 0 topc 1 botc 0 viagt 100
+shift Miso_dummy 0 [expr {$vss_t0 + 0.1 - $D(Miso_dummy,yt)}]
+gates Miso_dummy ""
+set xdg $D(Miso_dummy,cx)
+stack $xdg [expr {$D(Miso_dummy,dtop) + 0.3}] $vss_t1
+
+# every strip on mid, joined on metal2 and dropped on metal3 to the mid band over Mmid_n
+set dband0 [expr {$D(Miso_dummy,dbot) + 0.4}]
+set dband1 [expr {$dband0 + 2.0}]
+strips Miso_dummy 0 $dband0 $dband1
+strips Miso_dummy 1 $dband0 $dband1
+set xm [expr {$D(Mmid_n,xr) - 1.2}]
+rect metal2 [expr {$xm - 0.25}] $dband0 [expr {[sx Miso_dummy 8] + 0.3}] $dband1
+set ym [expr {($band_b0 + $band_b1) / 2}]
+set yd [expr {($dband0 + $dband1) / 2}]
+foreach y [list $ym $yd] {
+    rect via2 [expr {$xm - 0.14}] [expr {$y - 0.14}] [expr {$xm + 0.14}] [expr {$y + 0.14}]
+}
+rect metal3 [expr {$xm - 0.2}] [expr {$ym - 0.2}] [expr {$xm + 0.2}] [expr {$yd + 0.2}]
+
 }
 
 # ports
@@ -500,14 +530,15 @@ pin in metal2 0 $band_t0 0.5 $band_t1 1
 pin out metal2 [expr {$width - 0.5}] $band_b0 $width $band_b1 2
 pin vbias metal3 [expr {$xvb - 0.2}] [expr {$vss_t1 - 0.4}] [expr {$xvb + 0.2}] $vss_t1 3
 pin iso metal3 [expr {$xiso - 0.2}] [expr {$vss_t1 - 0.4}] [expr {$xiso + 0.2}] $vss_t1 4
-foreach {net dev index} {dis Mdis_1_p 5 hold Mhold_1_p 6 rx Mrx_1_p 7} {
+pin iso_b metal3 [expr {$xdg - 0.2}] [expr {$vss_t1 - 0.4}] [expr {$xdg + 0.2}] $vss_t1 5
+foreach {net dev index} {dis Mdis_1_p 6 hold Mhold_1_p 7 rx Mrx_1_p 8} {
     set x $D($dev,cx)
     pin $net metal3 [expr {$x - 0.2}] [expr {$vss_t1 - 0.4}] [expr {$x + 0.2}] $vss_t1 $index
 }
-pin vdd metal1 0 $vdd0 0.5 $vdd1 8
+pin vdd metal1 0 $vdd0 0.5 $vdd1 9
 # vddh only keeps the macro's pin order; nothing in the leg uses it
 rect metal2 0 [expr {$vdd0 - 1.4}] 0.6 [expr {$vdd0 - 0.6}]
-pin vddh metal2 0 [expr {$vdd0 - 1.4}] 0.6 [expr {$vdd0 - 0.6}] 9
-pin vss metal1 0 $vss0 0.5 $vss1 10
-pin vss metal1 0 $vss_t0 0.5 $vss_t1 10
+pin vddh metal2 0 [expr {$vdd0 - 1.4}] 0.6 [expr {$vdd0 - 0.6}] 10
+pin vss metal1 0 $vss0 0.5 $vss1 11
+pin vss metal1 0 $vss_t0 0.5 $vss_t1 11
 }

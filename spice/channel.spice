@@ -12,6 +12,6 @@ xswitch txbus pad pre_h pre_hb boost_h boost_hb vdd vddh vss tx_switch
 
 * pad protection and receive leg on the core side
 xpad pad core vddh vss element_pad
-xleg core rx vbias iso_h dis hold rx_enable vdd vddh vss rx_leg
+xleg core rx vbias iso_h iso_hb dis hold rx_enable vdd vddh vss rx_leg
 
 .ends channel

@@ -45,16 +45,23 @@ T {The shunt goes to vss, not vbias. Hold ties every idle element to vbias, so v
 T {Both PMOS wells are at vdd. A well on vbias forward-biases in power-down, where vbias is at vss and rx stays at 0.9 V, and a well on rx puts the gate oxide of every idle leg on rx.} 300 450 0 0 0.2 0.2 {}
 T {The mid pair closes when hold falls, with the hold device still on, so tee and its p-well charge from vbias a clock ahead of rx.} 300 480 0 0 0.2 0.2 {}
 T {The rx edge then only opens the hold device and closes the out pair.} 300 510 0 0 0.2 0.2 {}
+T {minimum, carries only leakage} 2680 -1180 0 0 0.2 0.2 {}
+T {While hold is high, Mhold_on_keep holds hold_on_n a threshold below vdd, so an iso edge kicks it towards the inside of the rails and never below vss.} 2300 -740 0 0 0.2 0.2 {}
+T {The hold_b device sits at the output for the same reason, so hold_on_n charges from hold_on before hold_b falls.} 2300 -710 0 0 0.2 0.2 {}
+T {charge compensation} 3100 -620 0 0 0.2 0.2 {}
+T {cancels at ff_hot the net charge that Miso puts on mid when iso falls} 3080 -475 0 0 0.2 0.2 {}
+T {Without it the seven idle legs pulled vbias to -0.27 V at power-down. iso_b leads iso by about 1 ns, so mid still swings about 0.1 V each way for a nanosecond.} 3080 -445 0 0 0.2 0.2 {}
 C {devices/iopin.sym} 40 -40 0 0 {name=p1 lab=in}
 C {devices/iopin.sym} 40 -80 0 0 {name=p2 lab=out}
 C {devices/iopin.sym} 40 -120 0 0 {name=p3 lab=vbias}
 C {devices/ipin.sym} 40 -160 0 0 {name=p4 lab=iso}
-C {devices/ipin.sym} 40 -200 0 0 {name=p5 lab=dis}
-C {devices/ipin.sym} 40 -240 0 0 {name=p6 lab=hold}
-C {devices/ipin.sym} 40 -280 0 0 {name=p7 lab=rx}
-C {devices/iopin.sym} 40 -320 0 0 {name=p8 lab=vdd}
-C {devices/iopin.sym} 40 -360 0 0 {name=p9 lab=vddh}
-C {devices/iopin.sym} 40 -400 0 0 {name=p10 lab=vss}
+C {devices/ipin.sym} 40 -200 0 0 {name=p11 lab=iso_b}
+C {devices/ipin.sym} 40 -240 0 0 {name=p5 lab=dis}
+C {devices/ipin.sym} 40 -280 0 0 {name=p6 lab=hold}
+C {devices/ipin.sym} 40 -320 0 0 {name=p7 lab=rx}
+C {devices/iopin.sym} 40 -360 0 0 {name=p8 lab=vdd}
+C {devices/iopin.sym} 40 -400 0 0 {name=p9 lab=vddh}
+C {devices/iopin.sym} 40 -440 0 0 {name=p10 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 300 -1540 0 0 {name=Mdis_1_p
 L=0.25
 W=2
@@ -435,9 +442,9 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 2320 -950 0 1 {name=l93 sig_type=std_logic lab=hold_on}
+C {devices/lab_pin.sym} 2320 -950 0 1 {name=l93 sig_type=std_logic lab=hold_on_n}
 C {devices/lab_pin.sym} 2280 -920 0 0 {name=l94 sig_type=std_logic lab=rx}
-C {devices/lab_pin.sym} 2320 -890 0 1 {name=l95 sig_type=std_logic lab=hold_on_n}
+C {devices/lab_pin.sym} 2320 -890 0 1 {name=l95 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 2320 -920 0 1 {name=l96 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 2500 -920 0 0 {name=Mhold_on_2n
 L=0.15
@@ -451,9 +458,9 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 2520 -950 0 1 {name=l97 sig_type=std_logic lab=hold_on}
+C {devices/lab_pin.sym} 2520 -950 0 1 {name=l97 sig_type=std_logic lab=hold_on_n}
 C {devices/lab_pin.sym} 2480 -920 0 0 {name=l98 sig_type=std_logic lab=out_gate}
-C {devices/lab_pin.sym} 2520 -890 0 1 {name=l99 sig_type=std_logic lab=hold_on_n}
+C {devices/lab_pin.sym} 2520 -890 0 1 {name=l99 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 2520 -920 0 1 {name=l100 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 2700 -920 0 0 {name=Mhold_on_3n
 L=0.15
@@ -467,9 +474,9 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 2720 -950 0 1 {name=l101 sig_type=std_logic lab=hold_on_n}
+C {devices/lab_pin.sym} 2720 -950 0 1 {name=l101 sig_type=std_logic lab=hold_on}
 C {devices/lab_pin.sym} 2680 -920 0 0 {name=l102 sig_type=std_logic lab=hold_b}
-C {devices/lab_pin.sym} 2720 -890 0 1 {name=l103 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2720 -890 0 1 {name=l103 sig_type=std_logic lab=hold_on_n}
 C {devices/lab_pin.sym} 2720 -920 0 1 {name=l104 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 3000 -1080 0 0 {name=Mhold_on_inv_p
 L=0.25
@@ -711,3 +718,35 @@ C {devices/lab_pin.sym} 3120 190 0 1 {name=l161 sig_type=std_logic lab=tee}
 C {devices/lab_pin.sym} 3080 220 0 0 {name=l162 sig_type=std_logic lab=shunt_gate}
 C {devices/lab_pin.sym} 3120 250 0 1 {name=l163 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 3120 220 0 1 {name=l164 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 2700 -1020 0 0 {name=Mhold_on_keep
+L=0.15
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2720 -1050 0 1 {name=l165 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 2680 -1020 0 0 {name=l166 sig_type=std_logic lab=hold_gate}
+C {devices/lab_pin.sym} 2720 -990 0 1 {name=l167 sig_type=std_logic lab=hold_on_n}
+C {devices/lab_pin.sym} 2720 -1020 0 1 {name=l168 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 3100 -520 0 0 {name=Miso_dummy
+L=1
+W=80
+nf=8
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 3120 -550 0 1 {name=l169 sig_type=std_logic lab=mid}
+C {devices/lab_pin.sym} 3080 -520 0 0 {name=l170 sig_type=std_logic lab=iso_b}
+C {devices/lab_pin.sym} 3120 -490 0 1 {name=l171 sig_type=std_logic lab=mid}
+C {devices/lab_pin.sym} 3120 -520 0 1 {name=l172 sig_type=std_logic lab=vss}

@@ -24,6 +24,12 @@ l10 n9 far 38n
 c10 far 0 15p
 .ends cable
 
+* the same cable as a lossless line, for decks where no pulse travels: its step is not set by
+* the ladder's modes near its 422 MHz cutoff
+.subckt cable_line near far
+tline near 0 far 0 z0=50.33 td=7.55n
+.ends cable_line
+
 * Butterworth-Van Dyke element, 13 MHz; an echo is the voltage on `echo`, in series with the motional branch
 .subckt element pad echo
 c0 pad 0 0.7p

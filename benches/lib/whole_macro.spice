@@ -1,4 +1,4 @@
-* ARKOS macro run by the sequencer through d_cosim, with the pulser, the cable, eight elements and the receive load
+* ARKOS macro run by the sequencer through d_cosim, with eight elements and the receive load; each deck adds the pulser and its cable
 
 xdut
 + txin rx bias_pd el_0 el_1 el_2 el_3 el_4
@@ -19,10 +19,6 @@ xelement_4 el_4 echo_4 element
 xelement_5 el_5 echo_5 element
 xelement_6 el_6 echo_6 element
 xelement_7 el_7 echo_7 element
-
-* pulser through 50 ohm and the cable
-rpulser pulse_source cable_near 50
-xcable cable_near txin cable
 
 * next stage
 xload rx receive_load
