@@ -17,7 +17,7 @@ Because the probe cable carries only four lines, the relay multiplexer moves fro
 
 ## Results
 
-The figures are from the CI run of 2026-12-21 on commit a6fe23d: `.ci/run` in a fresh clone with an empty HOME, which ran both configurations whole and took 40.2 min on 8 cores.
+The figures are from the CI run of 2026-12-21 on commit 159fba0: `.ci/run` in a fresh clone with an empty HOME, which ran both configurations whole and took 20.5 min on 8 cores.
 `signoff run signoff/arkos.toml` ended SIGNOFF OPEN and `signoff run signoff/channel.toml` SIGNOFF PASS.
 Every whole-macro bench simulates the channel from its extraction in all eight positions, and the transmit pad, rail clamp, bias divider and sequencer from their schematics, synthesised netlist or RTL; signoff reports such a mixed run as "on the schematic". The one-channel decks `leg_select` and `powerup_channel` simulate one extracted channel, and `leg_select` adds seven idle legs from their schematic.
 Worst is the worst figure over the corners or samples that the row names; a stretch row gates nothing.
@@ -25,30 +25,30 @@ Worst is the worst figure over the corners or samples that the row names; a stre
 | Row | Limit | Worst | Corner | Channel | Status |
 |---|---|---|---|---|---|
 | tx_on_resistance | at most 60 ohm | 35.3 ohm | ss_hot | extracted | met |
-| tx_pulse_amplitude | at least 90 % | 108.7 % | ss_hot | extracted | met |
-| gate_source_stress | at most 5.5 V | 5.519 V | fs_cold, ff_hot | extracted | missed, pending |
+| tx_pulse_amplitude | at least 90 % | 108.8 % | ss_hot | extracted | met |
+| gate_source_stress | at most 5.5 V | 5.520 V | ff_hot | extracted | missed, pending |
 | drain_source_stress | at most 10.5 V | 9.78 V | fs_cold | extracted | met |
-| gate_droop | at most 10 % | 0.95 % | ff_hot | extracted | met |
-| rx_bandwidth | at least 150 MHz | 173 MHz | ss_hot | extracted | met |
-| rx_bandwidth_stretch | at least 250 MHz | 173 MHz | ss_hot | extracted | missed (stretch) |
-| off_isolation_stretch | at least 60 dB | 56.4 dB | ff_hot | extracted | missed (stretch), pending |
-| rx_node_disturbance | at most 100 mV | 45.4 mV | ss_hot | extracted | met |
-| wake_ready | at most 1000 ns | 880.8 ns | ss_cold | extracted | met |
+| gate_droop | at most 10 % | 0.94 % | ff_hot | extracted | met |
+| rx_bandwidth | at least 150 MHz | 172 MHz | ss_hot | extracted | met |
+| rx_bandwidth_stretch | at least 250 MHz | 172 MHz | ss_hot | extracted | missed (stretch) |
+| off_isolation_stretch | at least 60 dB | 62.5 dB | ff_hot | extracted | met |
+| rx_node_disturbance | at most 100 mV | 43.3 mV | ss_hot | extracted | met |
+| wake_ready | at most 1000 ns | 881.5 ns | ff_hot | extracted | met |
 | wake_boost_charge | at most 5 % | 0.00005 % | ff_hot | extracted | met |
 | wake_boost_charge_mismatch | at most 5 % | 0 % | tt, 10 samples | extracted | met |
-| power_down_current | at most 5 uA | 3.21 uA | ff_hot | extracted | met |
+| power_down_current | at most 5 uA | 3.22 uA | ff_hot | extracted | met |
 | idle_current | at most 300 uA | 49.5 uA | tt | extracted | met |
-| function_tx_typical | at least 90 % | 108.9 % | tt | extracted | met |
+| function_tx_typical | at least 90 % | 109.0 % | tt | extracted | met |
 | function_rx_typical | at least 90 % | 98.6 % | tt | extracted | met |
 | function_tx | at least 90 % | 108.8 % | ss_hot | extracted | met |
 | function_rx | at least 90 % | 97.4 % | ss_cold | extracted | met |
-| channel_rx_bandwidth | at least 150 MHz | 230 MHz | ss_hot | extracted, alone | met |
+| channel_rx_bandwidth | at least 150 MHz | 226 MHz | ss_hot | extracted, alone | met |
 | model_on_resistance | at most 10 % | | | | not built, pending |
 | logic_bench | 0 failures | 0 | Icarus | RTL | met |
 | logic_reset | 0 unknown outputs | 0 | Icarus | RTL | met |
 | flow_setup_slow, flow_hold_slow, flow_setup_fast, flow_hold_fast, flow_routing | | | | | not built, pending |
-| pulse_low_voltage (own) | at most 1.98 V | 2.049 V | ff_hot | extracted | missed, pending |
-| abort_pd, abort_reset, abort_timeout low voltage (own) | at most 1.98 V | 2.258, 2.248, 2.049 V | ff_hot | extracted | missed, pending |
+| pulse_low_voltage (own) | at most 1.98 V | 2.042 V | ff_hot | extracted | missed, pending |
+| abort_pd, abort_reset, abort_timeout low voltage (own) | at most 1.98 V | 2.032 V each | ff_hot | extracted | missed, pending |
 | powerup_switch_gate (own) | at most 0.5 V | 0.23 V | fs_cold | extracted | met |
 | powerup_clamp_release (own) | at most 5 uA | 0.81 uA | ff_hot | extracted | met |
 | powerup_switch_gate_mismatch (own) | at most 0.5 V | 0.23 V | fs_cold, 10 samples | extracted | met |
@@ -61,37 +61,37 @@ ARKOS has no feedback amplifier and no self-biased block: vbias comes from a swi
 ### Run cost
 
 Each run is one ngspice thread, so its time from deck to closed log in its run folder is its core time.
-In this run three cores were also busy with `make crossed` for its first 23 minutes, so the seconds below are somewhat high. The CI run before it, alone on the machine but without the `rshunt` option, in which `function` at ss_cold stopped at its operating point, took 40.8 min and gave `pulse` 687 to 734 s a run.
+The CI run above was alone on the machine; its simulations took 8,742 core-seconds, against the budget of 11,000, and the whole of `.ci/run` 20.5 min on 8 cores.
+On 2 cores the simulations alone would take about 73 min, within CI's 120 minutes; we have not run it on such a machine.
 
 | Bench | Runs | Seconds a run | Core-seconds |
 |---|---|---|---|
-| pulse | 5 | 865 to 925 | 4,469 |
-| function | 5 | 671 to 683 | 3,383 |
-| wake (5 corners, 10 mismatch samples) | 15 | 154 to 277 | 3,086 |
-| abort_timeout | 2 | 1,141 to 1,227 | 2,368 |
-| abort_reset | 2 | 485 to 516 | 1,001 |
-| abort_pd | 2 | 448 to 457 | 905 |
-| powerup | 2 | 235 to 255 | 490 |
-| power_down | 2 | 223 to 236 | 459 |
-| droop | 2 | 145 to 157 | 302 |
-| powerup_channel (10 mismatch samples) | 10 | 14 to 26 | 231 |
-| ron | 5 | 38 to 53 | 215 |
-| leg_select (10 mismatch samples) | 10 | 12 to 14 | 131 |
-| isolation | 5 | 9 to 16 | 67 |
-| rx_bandwidth | 5 | 7 to 17 | 57 |
-| idle | 1 | 9 | 9 |
-| all simulations of arkos.toml | 73 | | 17,174 |
+| pulse | 5 | 485 to 508 | 2,470 |
+| function | 5 | 294 to 336 | 1,536 |
+| wake (5 corners, 10 mismatch samples) | 15 | 67 to 88 | 1,145 |
+| abort_timeout | 2 | 372 to 383 | 755 |
+| abort_pd | 2 | 351 to 364 | 715 |
+| abort_reset | 2 | 336 to 343 | 679 |
+| power_down | 2 | 202 to 223 | 425 |
+| powerup | 2 | 198 to 206 | 404 |
+| droop | 2 | 91 to 102 | 194 |
+| powerup_channel (10 mismatch samples) | 10 | 12 to 17 | 143 |
+| ron | 5 | 25 to 28 | 132 |
+| leg_select (10 mismatch samples) | 10 | 6 to 8 | 71 |
+| rx_bandwidth | 5 | 6 to 10 | 38 |
+| isolation | 5 | 4 to 8 | 28 |
+| idle | 1 | 7 | 7 |
+| all simulations of arkos.toml | 73 | | 8,742 |
 
 The drawn channel's own configuration adds DRC, LVS, extraction and five runs of `channel_bandwidth`, under a minute in all; the logic and reset benches run in Icarus in a few seconds.
-The schematic run took 25.2 min and 10,661 core-seconds.
-The extracted channel takes about the same number of steps, since the cable ladder sets them (11,832 saved time points from 1.15 us in `pulse` at ff_hot, against 11,477 on the schematic), but each step costs about 1.5 times as much, so the run no longer fits the 30-minute aim or the budget of 11,000 core-seconds, and on a 2-core machine it would not end within CI's 120 minutes (pending list).
-One extracted `pulse` at ff_hot, timed alone as soon as the first extraction existed (with each finger a device), took 940 s, against 454 to 485 s a run on the schematic in the CI run of commit f56a1a5.
+The CI run before, on commit 89c5486, took 40.3 min and 17,287 core-seconds: on the extracted channel the cable ladder's modes near its cutoff set a step of 0.26 to 0.31 ns in every whole-macro deck.
+The decks now take a clock whose edges set no breakpoints, `wake` has a lossless line in place of the ladder since no pulse travels there, `function` and the abort decks use gear integration, `pulse` holds its step for 40 ns in place of 80 at each fast event, and the time-out lands 9 us sooner; the design notes compare every figure with the run before.
 
 ### Crossed corners outside CI
 
 `make crossed` runs each block's shortest bench once at five crossings of the specification's ranges that the locked corners leave out (`signoff/crossed.toml`): slow and cold with the high supplies (ss_cold_high: ss, -40 C, 1.98 V, 5.5 V), fast and hot with the low supplies (ff_hot_low: ff, 125 C, 1.62 V, 4.5 V), and the passives at the opposite extreme of the transistors (ss_hot_low_rc, ff_hot_high_rc, fs_cold_low_rc).
-The table is from the run of 2026-12-21 on the extracted channel, on the design of the CI run above, with three cores shared with that CI run.
-No binding row was missed there; the stretch off isolation is the open item of the design notes.
+The table is from the run of 2026-12-21 on the extracted channel of commit a6fe23d, before the receive leg's changes of commit 159fba0, with three cores shared with a CI run; it has not been run on commit 159fba0.
+No binding row was missed there; the stretch off isolation, then 56 to 75 dB, now meets 60 dB at the locked corners.
 
 | Bench, figure | ss_cold_high | ff_hot_low | ss_hot_low_rc | ff_hot_high_rc | fs_cold_low_rc |
 |---|---|---|---|---|---|
@@ -123,7 +123,7 @@ No binding row was missed there; the stretch off isolation is the open item of t
 The channel is drawn in Magic by one short Tcl script a cell, which places the kit's devices and paints the wiring (`make layout`); the build fails on any line that Magic or the kit's generators write to stderr.
 It is 187 x 86 um.
 Every whole-macro bench simulates the channel from its extraction (capacitance only) in all eight positions, and the rest of the macro from the schematics.
-The netlist it simulates is Magic's extraction with two changes made by `arkos/extracted.py`: the kit diodes get the `rs_int=0` that the schematics give them, and the fingers of each MOS are joined into one device with `m` fingers.
+The netlist it simulates is Magic's extraction with two changes made by `arkos/extracted.py`: the kit diodes get the `rs_int=0` that the schematics give them, and the fingers of each MOS are joined into one device with `nf` fingers.
 
 ![channel layout](doc/channel_layout.png)
 
