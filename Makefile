@@ -8,7 +8,7 @@ PYTHON_EXE ?= python3
 CELLS := tx_switch level_shifter rx_leg element_pad tx_pad rail_clamp bias_divider
 BUILD := build
 
-.PHONY: all deps xschem rtl synth benches layout pex test signoff corners crossed clean
+.PHONY: all deps xschem rtl synth benches layout pex test signoff corners crossed datasheet-plots clean
 
 all: xschem rtl synth layout pex benches
 
@@ -64,6 +64,10 @@ $(BUILD)/pex/channel.spice: $(BUILD)/extracted/channel.spice arkos/extracted.py
 
 doc/channel_layout.png: $(BUILD)/layout/channel.gds scripts/plot_layout.py
 	$(PYTHON_EXE) scripts/plot_layout.py $< channel $@ --width 900 --height 440
+
+# datasheet curves from the last sign-off run's folders
+datasheet-plots:
+	PYTHONPATH=. $(PYTHON) scripts/plot_datasheet.py $(BUILD)/signoff/arkos/spec --out doc
 
 # nodes that the transmit benches save
 benches: $(BUILD)/benches/transmit_saves.spice

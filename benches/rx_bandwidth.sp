@@ -36,5 +36,7 @@ let target = gain_low_db - 3
 meas ac bw_hz when vdb(rx)=target fall=1
 let bw_mhz = bw_hz / 1e6
 print bw_mhz gain_low_db
+set filetype=binary
+write rx_bandwidth.raw v(rx) v(el_7)
 .endc
 .end

@@ -40,7 +40,7 @@ vecho_7 echo_7 0 0
 * ngspice lowers trtol from 7 to 1 for the whole circuit once an XSPICE model is in it;
 * its models here are digital and its bridges only ramp, so we keep the default of the other decks
 set xtrtol=7
-save v(ready) v(vddh) v(xdut.xchannel_0.xswitch_top) v(xdut.xchannel_0.xswitch_bot) v(xdut.xchannel_1.xswitch_top) v(xdut.xchannel_1.xswitch_bot) v(xdut.xchannel_2.xswitch_top) v(xdut.xchannel_2.xswitch_bot) v(xdut.xchannel_3.xswitch_top) v(xdut.xchannel_3.xswitch_bot) v(xdut.xchannel_4.xswitch_top) v(xdut.xchannel_4.xswitch_bot) v(xdut.xchannel_5.xswitch_top) v(xdut.xchannel_5.xswitch_bot) v(xdut.xchannel_6.xswitch_top) v(xdut.xchannel_6.xswitch_bot) v(xdut.xchannel_7.xswitch_top) v(xdut.xchannel_7.xswitch_bot)
+save v(ready) v(vddh) v(xdut.vbias) v(xdut.xchannel_0.xswitch_top) v(xdut.xchannel_0.xswitch_bot) v(xdut.xchannel_1.xswitch_top) v(xdut.xchannel_1.xswitch_bot) v(xdut.xchannel_2.xswitch_top) v(xdut.xchannel_2.xswitch_bot) v(xdut.xchannel_3.xswitch_top) v(xdut.xchannel_3.xswitch_bot) v(xdut.xchannel_4.xswitch_top) v(xdut.xchannel_4.xswitch_bot) v(xdut.xchannel_5.xswitch_top) v(xdut.xchannel_5.xswitch_bot) v(xdut.xchannel_6.xswitch_top) v(xdut.xchannel_6.xswitch_bot) v(xdut.xchannel_7.xswitch_top) v(xdut.xchannel_7.xswitch_bot)
 tran 0.1n 1.1u 0 1n
 meas tran ready_time when v(ready)=0.9 rise=1
 let ready_ns = (ready_time - 80.25n) * 1e9
@@ -64,5 +64,7 @@ meas tran cap_7 find charge_7 at=ready_time
 let lowest = min(min(min(min(min(min(min(cap_0, cap_1), cap_2), cap_3), cap_4), cap_5), cap_6), cap_7)
 let cap_error_pct = 100 * (supply - lowest) / supply
 print ready_ns cap_error_pct lowest
+set filetype=binary
+write wake.raw v(ready) v(xdut.vbias) v(xdut.xchannel_0.xswitch_top) v(xdut.xchannel_0.xswitch_bot)
 .endc
 .end

@@ -90,19 +90,19 @@ The decks now take a clock whose edges set no breakpoints, `wake` has a lossless
 ### Crossed corners outside CI
 
 `make crossed` runs each block's shortest bench once at five crossings of the specification's ranges that the locked corners leave out (`signoff/crossed.toml`): slow and cold with the high supplies (ss_cold_high: ss, -40 C, 1.98 V, 5.5 V), fast and hot with the low supplies (ff_hot_low: ff, 125 C, 1.62 V, 4.5 V), and the passives at the opposite extreme of the transistors (ss_hot_low_rc, ff_hot_high_rc, fs_cold_low_rc).
-The table is from the run of 2026-12-21 on the extracted channel of commit a6fe23d, before the receive leg's changes of commit 159fba0, with three cores shared with a CI run; it has not been run on commit 159fba0.
-No binding row was missed there; the stretch off isolation, then 56 to 75 dB, now meets 60 dB at the locked corners.
+The table is from the run of 2026-12-21 on the extracted channel of commit 8e818b6, on three cores beside two other workers' runs.
+No binding row was missed there, and the stretch off isolation meets 60 dB at every crossing. The run before, on commit a6fe23d, missed nothing binding either and read 56.0 to 74.7 dB of off isolation.
 
 | Bench, figure | ss_cold_high | ff_hot_low | ss_hot_low_rc | ff_hot_high_rc | fs_cold_low_rc |
 |---|---|---|---|---|---|
 | ron, max_ohm (ohm) | 19.6 | 32.8 | 36.1 | 28.4 | 19.7 |
 | droop, droop_pct (%) | 0.14 | 0.75 | 0.44 | 0.80 | 0.17 |
-| rx_bandwidth, bw_mhz (MHz) | 280 | 214 | 183 | 242 | 205 |
-| isolation, attenuation_db (dB) | 56.0 | 57.8 | 61.3 | 56.5 | 74.7 |
-| leg_select, rx_move_mv (mV) | 65.1 | 53.0 | 40.9 | 37.0 | 40.3 |
+| rx_bandwidth, bw_mhz (MHz) | 275 | 211 | 181 | 238 | 203 |
+| isolation, attenuation_db (dB) | 62.0 | 63.8 | 67.6 | 62.5 | 80.5 |
+| leg_select, rx_move_mv (mV) | 65.8 | 53.9 | 42.4 | 38.3 | 41.8 |
 | idle, current_ua (uA) | 49.7 | 49.5 | 49.6 | 45.9 | 53.6 |
 | powerup_channel, gate_max_v (V) | 0.21 | 0.097 | 0.13 | 0.094 | 0.23 |
-| wake, ready_ns (ns) | 880.6 | 880.6 | 880.7 | 880.8 | 880.8 |
+| wake, ready_ns (ns) | 881.4 | 880.7 | 881.1 | 880.6 | 881.5 |
 | wake, cap_error_pct (%) | 0 | 0.00004 | 0 | 0.00005 | 0 |
 
 ## Blocks
