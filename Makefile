@@ -8,9 +8,9 @@ PYTHON_EXE ?= python3
 CELLS := tx_switch level_shifter rx_leg element_pad tx_pad rail_clamp bias_divider
 BUILD := build
 
-.PHONY: all deps xschem rtl synth benches layout pex test signoff corners crossed datasheet-plots clean
+.PHONY: all deps xschem rtl synth benches layout pex model test signoff corners crossed model_burst model_scan datasheet-plots clean
 
-all: xschem rtl synth layout pex benches
+all: xschem rtl synth layout pex model benches
 
 # leaf cells from xschem
 xschem: $(CELLS:%=$(BUILD)/xschem/%.spice)
@@ -69,6 +69,14 @@ doc/channel_layout.png: $(BUILD)/layout/channel.gds scripts/plot_layout.py
 datasheet-plots:
 	PYTHONPATH=. $(PYTHON) scripts/plot_datasheet.py $(BUILD)/signoff/arkos/spec --out doc
 
+# channel model for ngspice, loaded through the configuration's osdi list
+model: $(BUILD)/model/arkos_channel.osdi
+
+$(BUILD)/model/arkos_channel.osdi: model/arkos_channel.va
+	@mkdir -p $(dir $@)
+	openvaf $< -o $@ > $(BUILD)/model/openvaf.log
+	@test -s $@
+
 # nodes that the transmit benches save
 benches: $(BUILD)/benches/transmit_saves.spice
 
@@ -99,6 +107,16 @@ CROSSED_BENCHES := ron droop rx_bandwidth isolation leg_select idle powerup_chan
 CROSSINGS := ss_cold_high,ff_hot_low,ss_hot_low_rc,ff_hot_high_rc,fs_cold_low_rc
 crossed: all
 	set -o pipefail; signoff sim signoff/crossed.toml $(CROSSED_BENCHES) --corner $(CROSSINGS) --samples 0 | tee $(BUILD)/crossed.log
+
+# Records on the fitted model, outside CI: a burst of transmit phases and a scan of the eight
+# channels. The model bench fits the model at RECORD_CORNER first.
+RECORD_CORNER ?= ff_hot
+RECORDS := $(BUILD)/records
+model_burst model_scan: all
+	signoff sim signoff/arkos.toml model --corner $(RECORD_CORNER) --samples 0 -j 1 --out $(RECORDS)/fit_$(RECORD_CORNER)
+	set -o pipefail; $(PYTHON) -m arkos.records $(@:model_%=%) --folder $(RECORDS)/$(@:model_%=%)_$(RECORD_CORNER) \
+		--card $(RECORDS)/fit_$(RECORD_CORNER)/spec/model/$(RECORD_CORNER)/arkos_fitted.spice \
+		| tee $(RECORDS)/$(@:model_%=%)_$(RECORD_CORNER).log
 
 clean:
 	rm -rf $(BUILD)

@@ -6,6 +6,7 @@ import sys
 from pathlib import Path
 
 from . import netlist, rawfile, stress, waves
+from . import figures as figures_module
 
 CHANNELS = 8
 WINDOW_AFTER_RETURN = 200e-9
@@ -72,10 +73,7 @@ def main(argv=None):
     except (rawfile.RawFileError, netlist.NetlistError, waves.WaveError, ValueError) as error:
         print(f"transmit: {error}", file=sys.stderr)
         return 1
-    for line in notes:
-        print(line)
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    figures_module.emit(figures, notes)
     return 0
 
 

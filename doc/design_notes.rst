@@ -343,3 +343,33 @@ Sparse solver
 Raw files of 300 MB
    Saving every node of a whole-macro transmit wrote 2615 vectors.
    ``make`` writes the list of MOS terminals and bench nodes, and the transmit decks save only those.
+
+Model
+-----
+
+On-resistance depends on the level the switch was boosted at
+   The first check deck held the pad at 0.75 V from the start, so the switch was boosted there, and it read 1.5 to 2.8 % above the cubic fitted on a deck boosted at 0 V. The boosted gate follows its source only partly, so the gate-source voltage at a level depends on the level at the boost as well: the same seven levels read 0.4 to 0.8 ohm higher when swept down from 4.5 V than up from 0 V at tt.
+   Every on-resistance deck now boosts the switch with the pad at 0 V, as it rests behind the pulser, and steps to its levels afterwards. The gap fell to 0.10 % at tt and 0.74 % at ff_hot.
+
+``analysis("static")`` reads false in OpenVAF
+   A first model set the stored gate-source voltage with ``V(s) <+`` under ``analysis("static")`` and integrated the droop otherwise. In ngspice the operating point took the transient branch, so the node had no DC path and came out at -0.01 V.
+   The stored voltage now relaxes to boosted_vgs through the recharge time constant whenever boost is low, which gives it a DC level, and the operating point is taken with boost low, as the sequencer starts.
+
+The gate rises at 0 V after the boost
+   With the pad at 0 V the transistor gate keeps rising for microseconds after the boost while the charge sharing settles: from 4.88 to 5.07 V over the first microsecond at ff_hot (97 mV/us in the fitting window) and 2 mV/us at tt. As a rate, this would have lifted the model's gate by about 1 V over a 10.24 us phase.
+   A negative rate is taken as zero droop in the model and printed as measured, and the longest-phase figures hold the pad at 4.5 V, where the gate droops at every corner.
+
+A short window overstates the droop at 4.5 V
+   The droop slows after the pad steps to 4.5 V: at tt the fitting window gives 1.7 mV/us, while ``droop`` measures 0.78 mV/us on average over 10 us. Two 10 us windows would add about 70 s at each corner, because the elements' 13 MHz ring holds the step near 10 ns.
+   The window stays at 0.8 us, starting 300 ns after the step, so the model errs high (0.40 % of droop over the longest phase at tt against 0.18 % in ``droop``, and 1.13 % at ff_hot against 0.95 %).
+
+No recharge to fit at the start of a run
+   In the release state the operating point already holds the boost capacitor at vddh, and an ``.ic`` of 0 V on its top plate charged it to 4.5 V through the charge-path PMOS's body diode before pre rose.
+   The deck now releases the switch after its droop windows and precharges it as the sequencer does, so the capacitor returns from the 4.49 V that the charge sharing left to vddh.
+
+Too few points on the recharge
+   The return takes about 20 ns, and a log-linear fit over 60 to 99 % of it found only three time points at ff_hot.
+   The time constant is now the 10 to 90 % time over ln 9, from interpolated crossings, and comes out at 5 to 11 ns over the corners.
+
+Internal node of a model inside a subcircuit
+   ``write`` found no vector ``xdut.nchannel_7#stored``. ngspice names an OSDI instance's internal node with the instance's type letter in front, ``n.xdut.nchannel_7#stored``, and the raw file lists it as ``v(n.xdut.nchannel_7#stored)``.

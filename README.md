@@ -119,6 +119,7 @@ No binding row was missed there, and the stretch off isolation meets 60 dB at ev
 | bias_divider | `xschem/bias_divider.sch` | vdd/2 for idle elements, parked at vss in power-down |
 | arkos | `spice/arkos.spice` | eight channels, the transmit pad, clamp, divider, estimated wire loads and decoupling |
 | arkos_sequencer | `rtl/arkos_sequencer.sv` | power-down, wake, channel select, precharge, boost and release, at 50 MHz |
+| arkos_channel | `model/arkos_channel.va`, `model/arkos_model.spice` | Verilog-A model of one channel, fitted by the `model` bench, and eight of them as the macro for long records |
 
 The channel is drawn in Magic by one short Tcl script a cell, which places the kit's devices and paints the wiring (`make layout`); the build fails on any line that Magic or the kit's generators write to stderr.
 It is 187 x 86 um.
@@ -136,12 +137,39 @@ The benches are plain ngspice decks in `benches/`.
 The measurement code that a `.meas` cannot do is the Python package `arkos/`, with its tests in `tests/`.
 The design review is in `doc/design_review.rst` and the failures met on the way are in `doc/design_notes.rst`.
 
+### Channel model
+
+The model (`model/arkos_channel.va`, compiled by OpenVAF into `build/model/arkos_channel.osdi`, which `signoff/arkos.toml` loads) has the ports txbus, pad, rx, boost, receive and vss.
+Its switch conducts from txbus to the pad with
+
+    ron = (ron_0 + ron_1 v + ron_2 v^2 + ron_3 v^3) (boosted_vgs - threshold) / (vgs - threshold)
+
+where v is the mean of the txbus and pad voltages and vgs is the gate-source voltage held on an internal node (`n.<instance>#stored` in ngspice).
+While boost is high, vgs falls at the droop rate, interpolated between its values at 0 V and at 4.5 V and scaled by vgs / boosted_vgs.
+While boost is low, it returns to boosted_vgs with the recharge time constant.
+With receive high, the pad reaches rx through receive_resistance, and the pad and rx carry their own capacitance (two poles with the source and the receive load).
+Outside transmit and receive, the pad is held at 0.9 V through 2 kohm.
+
+The `model` bench (`python3 -m arkos.model`) fits it at each corner from decks on the extracted channel in all eight positions, with channel 7 driven as in `ron`, `droop` and `rx_bandwidth`:
+
+| Parameter | Taken from |
+|---|---|
+| ron_0 to ron_3 | cubic through the on-resistance at 0, 1.5, 3 and 4.5 V, boosted with the pad at 0 V and read by +-0.5 mA steps averaged over one period of the element's 13 MHz ring |
+| boosted_vgs | gate-source voltage 200 ns after the boost, pad at 0 V |
+| droop_rate_low, droop_rate_high | straight-line fits over 0.8 us at 0 V and at 4.5 V, with a rising gate taken as zero droop |
+| recharge_time | 10 to 90 % time of the boost capacitor's return to vddh after a release, over ln 9 |
+| receive_resistance, pad_capacitance, rx_capacitance | two-pole fit to the AC response from a 50 ohm source at the pad to rx, up to twice its bandwidth, and rx_capacitance is one eighth of what the fit puts on rx beyond the 2 pF load |
+
+It then runs the model and fresh transistor decks at 0.75, 2.25 and 3.75 V and prints `ron_error_pct`, the largest gap relative to the transistors.
+It also prints the fitted figures, the transistors' and the model's receive bandwidth, and the model's worst on-resistance (`model_ron_worst_ohm`) and droop (`model_droop_pct`) at the end of a 10.24 us transmit phase with the pad held at 4.5 V.
+The card it fitted is `arkos_fitted.spice` in its run folder.
+
 ## Use
 
 The project needs the sign-off command `signoff`, which is installed on the design machines and is not part of this repository.
 It runs every bench at the corners of the locked limits and holds each figure to the specification.
 Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
-It also needs ngspice 45 with d_cosim, xschem, Magic, netgen, KLayout, Icarus Verilog 13, Yosys with read_slang, and the sky130A PDK under `PDK_ROOT`.
+It also needs ngspice 45 with d_cosim, xschem, Magic, netgen, KLayout, Icarus Verilog 13, Yosys with read_slang, OpenVAF, and the sky130A PDK under `PDK_ROOT`.
 The Python packages of `requirements.txt` are installed by the first command.
 
 ```
@@ -150,4 +178,7 @@ make signoff    # builds everything, then signs off signoff/arkos.toml and signo
 ```
 
 While designing, `signoff sim signoff/arkos.toml pulse --corner tt` runs one bench at one corner, `make corners` runs the benches whose rows name fewer corners at all five, and `make crossed` runs each block's shortest bench at the crossings of the specification's ranges (`signoff/crossed.toml`).
+Two records on the model are too long for the transistors and stay outside CI. Each first fits the model with the `model` bench at `RECORD_CORNER` (ff_hot unless given) and then runs `python3 -m arkos.records`.
+`make model_burst` runs six transmit phases of 10.24 us, 400 ns apart, with the pad held at 4.5 V, and holds each phase's droop to 10 % and the gate at each boost to within 1 % of the first.
+`make model_scan` puts each channel in receive in turn with a 13 MHz echo on its element, and holds each echo at rx to 90 % of the echo at its pad.
 `.ci/run` installs what CI needs, runs both commands and prints `signoff/pending`.
