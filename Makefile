@@ -8,9 +8,9 @@ PYTHON_EXE ?= python3
 CELLS := tx_switch level_shifter rx_leg element_pad tx_pad rail_clamp bias_divider
 BUILD := build
 
-.PHONY: all deps xschem rtl synth benches layout pex model test signoff corners crossed model_burst model_scan datasheet-plots clean
+.PHONY: all deps xschem rtl synth routed benches layout pex model test signoff corners crossed model_burst model_scan datasheet-plots clean
 
-all: xschem rtl synth layout pex model benches
+all: xschem rtl synth routed layout pex model benches
 
 # leaf cells from xschem
 xschem: $(CELLS:%=$(BUILD)/xschem/%.spice)
@@ -37,6 +37,23 @@ $(BUILD)/synth/arkos_sequencer.v: synth/arkos_sequencer.tcl $(RTL)
 
 $(BUILD)/synth/arkos_sequencer.spice: $(BUILD)/synth/arkos_sequencer.v scripts/verilog_to_spice.py
 	$(PYTHON) scripts/verilog_to_spice.py $< $@
+
+# routed sequencer from the ORFS flow, as SPICE with each net's wire capacitance
+FLOW_RESULTS := $(BUILD)/flow/results/sky130hd/arkos_sequencer/base
+routed: $(BUILD)/routed/arkos_sequencer.spice
+
+$(BUILD)/flow/figures.txt: flow/run_flow.sh flow/config.mk flow/constraint.sdc flow/timing.tcl $(RTL)
+	@mkdir -p $(dir $@)
+	bash flow/run_flow.sh > $@.tmp
+	@mv $@.tmp $@
+
+$(BUILD)/routed/arkos_sequencer.cdl: $(BUILD)/flow/figures.txt flow/write_cdl.tcl
+	@mkdir -p $(dir $@)
+	ODB=$(FLOW_RESULTS)/6_final.odb CDL=$@ openroad -no_init -no_splash -exit flow/write_cdl.tcl \
+		> $(BUILD)/routed/write_cdl.log 2>&1 || { tail -n 20 $(BUILD)/routed/write_cdl.log >&2; exit 1; }
+
+$(BUILD)/routed/arkos_sequencer.spice: $(BUILD)/routed/arkos_sequencer.cdl scripts/routed_to_spice.py scripts/verilog_to_spice.py
+	$(PYTHON) scripts/routed_to_spice.py $< $(FLOW_RESULTS)/6_final.spef $(FLOW_RESULTS)/1_2_yosys.v $@
 
 # drawn channel: the leaf scripts, then the channel above them; any line on stderr fails,
 # because the kit's generators report a clamped size only there

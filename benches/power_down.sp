@@ -1,9 +1,9 @@
-* ARKOS power-down current: macro and synthesised sequencer as kit cells, clock running, pd high
+* ARKOS power-down current: macro and routed sequencer as kit cells with its wire capacitance, clock running, pd high
 
 .include ../spice/channel.spice
 .include ../spice/arkos.spice
 .include lib/fixture.spice
-.include ../build/synth/arkos_sequencer.spice
+.include ../build/routed/arkos_sequencer.spice
 .param vddh=5.0
 
 * supplies

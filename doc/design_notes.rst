@@ -188,6 +188,18 @@ Slow gated clock in the gate-level run
    The clock-gating cell alone drove about 80 clock pins with a 1.95 ns edge, and the timer flops raced, so ready came 7 clocks early.
    A clock buffer follows the gate in synthesis, and pd crosses to the gated clock through one flop.
 
+Stock clock tree buffered the free-running clock
+   With the flow's default arguments, CTS found three clock nets: clk into the gate, clk into the two pd synchroniser flops, and the gate's output. It put five clkbuf_16 on the first two and three more as delay to match the gated side's latency, so eight clkbuf_16 sat on clk, where they would toggle at 50 MHz through power-down.
+   ``CTS_ARGS`` in ``flow/config.mk`` now names the gate's output alone, so clk runs unbuffered from its port to the gate and the two flops. Hold repair covers the 0.4 ns (fast corner) to 1.2 ns (slow) by which the gated flops then lag, for example with a delay cell from pd_sync[1] to pd_level.
+
+The gate's clock buffer does not survive placement
+   Timing-driven global placement runs ``remove_buffers``, which took out the clkbuf_8 that ``arkos_clock_gate.sv`` puts after the gate, along with 13 of Yosys's buffers.
+   We let it go. CTS drives the 78 gated clock pins through its own clkbuf_16 and eight clkbuf_16 leaves, so the slow edge of the note above does not come back in the routed netlist.
+
+write_cdl's netlist does not fit the deck
+   OpenROAD's ``write_cdl`` sorts the ports by name with their bus brackets (``boost[5]``), escapes inner names (``channel\[0\]``) and writes the tap cells after ``.ENDS``, so the ``power_down`` deck's instance line no longer matched it.
+   ``scripts/routed_to_spice.py`` puts the ports in the RTL's order, taken from the flow's Yosys netlist, renames the nets as ``verilog_to_spice.py`` does, keeps the tap cells inside the subcircuit and adds each net's total from the SPEF as a capacitor to vss.
+
 Benches
 -------
 

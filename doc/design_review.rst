@@ -130,7 +130,7 @@ The status of each run is in the README's results table and in ``signoff/pending
      - 30 minutes on 8 cores and 120 minutes on 2 are both about 14,400 core-seconds, and the first cut's decks with their mismatch samples need about 18,700 before the build, the flow and any extracted netlist.
      - high
      - A budget of 11,000 core-seconds for all simulations of a whole run, each bench's share in the README. One extracted ``pulse`` is timed as soon as the channel is drawn.
-     - the whole ``signoff run``, summed from its run folders (README); one extracted ``pulse`` at ff_hot took 940 s, against 454 to 485 s a run on the schematic in the CI run of commit f56a1a5
+     - the whole ``signoff run``, summed from its run folders (README); one extracted ``pulse`` at ff_hot took 940 s, against 454 to 485 s a run on the schematic in the CI run of commit f56a1a5. The CI run of commit 159fba0, after the changes of the design notes' run-cost table, took 20.5 min and 8,742 core-seconds
    * - R24
      - In an idle channel MG7P holds g7 with its gate at vss and its source at vddh, so it reads 5.500 V at the 5.5 V corners by construction, and each femtofarad of coupling from txbus into g7 adds about 20 mV.
      - high
@@ -145,12 +145,12 @@ The status of each run is in the README's results table and in ``signoff/pending
      - The model is refitted at each corner on whatever netlist it is given, so a smaller boost capacitor moves the transistors and the model together, and a planted circuit fault aimed at the agreement row would not be caught.
      - medium
      - The model fault is aimed at a figure that the model prints and that carries the design (on-resistance or droop at the end of the longest burst), held to the specification's limit by an own goal, with its expected figure worked out before the fault is built.
-     - the model's planted fault; open (pending list)
+     - own rows ``model_worst_on_resistance`` and ``model_phase_droop`` on the ``model`` bench, at 60 ohm and 10 %; the planted fault is not built yet (pending list)
    * - R27
      - Clock-tree synthesis puts a root buffer on the free-running clock, and a clkbuf_4 with its wire takes about 2.7 uA at 50 MHz and ff_hot, which with today's 3.16 uA breaks 5 uA.
      - medium
      - The clock tree is built on the gated clock only, the free-running root stays unbuffered, and ``power_down`` runs on the routed netlist.
-     - ``power_down`` at ss_hot and ff_hot on the routed netlist; open (pending list)
+     - ``power_down`` at ss_hot and ff_hot on the routed netlist, whose clock tree drives only the gated flops (4.02 uA at ff_hot in a ``signoff sim`` run of 2026-12-21); the ``flow`` bench's five rows
    * - R28
      - The locked corners pair slow transistors with low supplies and high resistance. A block may fail where the specification's ranges cross otherwise: slow and cold with the high supplies, fast and hot with the low supplies, or the passives at the opposite extreme of the transistors.
      - medium

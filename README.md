@@ -132,7 +132,7 @@ The plot is made by `make doc/channel_layout.png` (`scripts/plot_layout.py`, KLa
 
 The benches are plain ngspice decks in `benches/`.
 `pulse`, `function`, `wake` and the three `abort_*` decks run the whole macro with the sequencer inside ngspice through d_cosim (Icarus).
-`power_down` runs the macro with the synthesised sequencer as the kit's standard-cell transistors.
+`power_down` runs the macro with the routed sequencer as the kit's standard-cell transistors, with each net's routed wire capacitance to ground. The routed sequencer comes from the stock ORFS flow on sky130hd (`flow/run_flow.sh`), which also times it at a slow and a fast corner for the `flow` bench.
 `leg_select` and `powerup_channel` are one-channel decks with logic-level controls and no cable, for the mismatch samples.
 The measurement code that a `.meas` cannot do is the Python package `arkos/`, with its tests in `tests/`.
 The design review is in `doc/design_review.rst` and the failures met on the way are in `doc/design_notes.rst`.
@@ -169,7 +169,7 @@ The card it fitted is `arkos_fitted.spice` in its run folder.
 The project needs the sign-off command `signoff`, which is installed on the design machines and is not part of this repository.
 It runs every bench at the corners of the locked limits and holds each figure to the specification.
 Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
-It also needs ngspice 45 with d_cosim, xschem, Magic, netgen, KLayout, Icarus Verilog 13, Yosys with read_slang, OpenVAF, and the sky130A PDK under `PDK_ROOT`.
+It also needs ngspice 45 with d_cosim, xschem, Magic, netgen, KLayout, Icarus Verilog 13, Yosys with read_slang, OpenVAF, OpenROAD-flow-scripts under `FLOW_HOME` with its sky130hd platform, and the sky130A PDK under `PDK_ROOT`.
 The Python packages of `requirements.txt` are installed by the first command.
 
 ```
