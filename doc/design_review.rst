@@ -145,12 +145,12 @@ The status of each run is in the README's results table and in ``signoff/pending
      - The model is refitted at each corner on whatever netlist it is given, so a smaller boost capacitor moves the transistors and the model together, and a planted circuit fault aimed at the agreement row would not be caught.
      - medium
      - The model fault is aimed at a figure that the model prints and that carries the design (on-resistance or droop at the end of the longest burst), held to the specification's limit by an own goal, with its expected figure worked out before the fault is built.
-     - own rows ``model_worst_on_resistance`` and ``model_phase_droop`` on the ``model`` bench, at 60 ohm and 10 %; the planted fault is not built yet (pending list)
+     - own rows ``model_worst_on_resistance`` and ``model_phase_droop`` on the ``model`` bench, at 60 ohm and 10 %, and the planted fault ``tests/faults/gate_clamp_shorted_diodes.patch`` (three clamp diodes shorted, 11.4 % phase droop at ff_hot)
    * - R27
      - Clock-tree synthesis puts a root buffer on the free-running clock, and a clkbuf_4 with its wire takes about 2.7 uA at 50 MHz and ff_hot, which with today's 3.16 uA breaks 5 uA.
      - medium
      - The clock tree is built on the gated clock only, the free-running root stays unbuffered, and ``power_down`` runs on the routed netlist.
-     - ``power_down`` at ss_hot and ff_hot on the routed netlist, whose clock tree drives only the gated flops (4.02 uA at ff_hot in a ``signoff sim`` run of 2026-12-21); the ``flow`` bench's five rows
+     - ``power_down`` at ss_hot and ff_hot on the routed netlist, whose clock tree drives only the gated flops, and the ``flow`` bench's five rows. In the CI run of commit 560841d it read 4.02 uA at ff_hot but 9.13 uA at ss_hot, which is open (pending list)
    * - R28
      - The locked corners pair slow transistors with low supplies and high resistance. A block may fail where the specification's ranges cross otherwise: slow and cold with the high supplies, fast and hot with the low supplies, or the passives at the opposite extreme of the transistors.
      - medium

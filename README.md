@@ -17,8 +17,8 @@ Because the probe cable carries only four lines, the relay multiplexer moves fro
 
 ## Results
 
-The figures are from the CI run of 2026-12-21 on commit 159fba0: `.ci/run` in a fresh clone with an empty HOME, which ran both configurations whole and took 20.5 min on 8 cores.
-`signoff run signoff/arkos.toml` ended SIGNOFF OPEN and `signoff run signoff/channel.toml` SIGNOFF PASS.
+The figures are from the CI run of 2026-12-21 on commit 560841d: `.ci/run` in a fresh clone with an empty HOME, which ran both configurations whole and took 28.1 min on 8 cores.
+`signoff run signoff/arkos.toml` ended SIGNOFF FAIL there, on power_down_current at ss_hot, which the routed sequencer first met in that run and which is now on the pending list; `signoff run signoff/channel.toml` ended SIGNOFF PASS.
 Every whole-macro bench simulates the channel from its extraction in all eight positions, and the transmit pad, rail clamp, bias divider and sequencer from their schematics, synthesised netlist or RTL; signoff reports such a mixed run as "on the schematic". The one-channel decks `leg_select` and `powerup_channel` simulate one extracted channel, and `leg_select` adds seven idle legs from their schematic.
 Worst is the worst figure over the corners or samples that the row names; a stretch row gates nothing.
 
@@ -36,55 +36,61 @@ Worst is the worst figure over the corners or samples that the row names; a stre
 | wake_ready | at most 1000 ns | 881.5 ns | ff_hot | extracted | met |
 | wake_boost_charge | at most 5 % | 0.00005 % | ff_hot | extracted | met |
 | wake_boost_charge_mismatch | at most 5 % | 0 % | tt, 10 samples | extracted | met |
-| power_down_current | at most 5 uA | 3.22 uA | ff_hot | extracted | met |
+| power_down_current | at most 5 uA | 9.13 uA | ss_hot | extracted, routed sequencer | missed, pending |
 | idle_current | at most 300 uA | 49.5 uA | tt | extracted | met |
 | function_tx_typical | at least 90 % | 109.0 % | tt | extracted | met |
 | function_rx_typical | at least 90 % | 98.6 % | tt | extracted | met |
 | function_tx | at least 90 % | 108.8 % | ss_hot | extracted | met |
 | function_rx | at least 90 % | 97.4 % | ss_cold | extracted | met |
 | channel_rx_bandwidth | at least 150 MHz | 226 MHz | ss_hot | extracted, alone | met |
-| model_on_resistance | at most 10 % | | | | not built, pending |
+| model_on_resistance | at most 10 % | 0.74 % | ff_hot | extracted and model | met |
 | logic_bench | 0 failures | 0 | Icarus | RTL | met |
 | logic_reset | 0 unknown outputs | 0 | Icarus | RTL | met |
-| flow_setup_slow, flow_hold_slow, flow_setup_fast, flow_hold_fast, flow_routing | | | | | not built, pending |
+| flow_setup_slow, flow_hold_slow | at least 0 ns | 12.61, 0.311 ns | slow | routed sequencer | met |
+| flow_setup_fast, flow_hold_fast | at least 0 ns | 15.04, 0.139 ns | fast | routed sequencer | met |
+| flow_routing | 0 violations | 0 | | routed sequencer | met |
 | pulse_low_voltage (own) | at most 1.98 V | 2.042 V | ff_hot | extracted | missed, pending |
 | abort_pd, abort_reset, abort_timeout low voltage (own) | at most 1.98 V | 2.032 V each | ff_hot | extracted | missed, pending |
 | powerup_switch_gate (own) | at most 0.5 V | 0.23 V | fs_cold | extracted | met |
 | powerup_clamp_release (own) | at most 5 uA | 0.81 uA | ff_hot | extracted | met |
 | powerup_switch_gate_mismatch (own) | at most 0.5 V | 0.23 V | fs_cold, 10 samples | extracted | met |
 | rx_move_mismatch (own) | at most 100 mV | 15.3 mV | tt, 10 samples | extracted | met |
+| model_worst_on_resistance (own) | at most 60 ohm | 35.5 ohm | ss_hot | model | met |
+| model_phase_droop (own) | at most 10 % | 1.13 % | ff_hot | model | met |
 
 The drawn channel has no DRC error in the kit's KLayout deck or Magic's full rules, and LVS matches it to `spice/channel.spice` (signoff/channel.toml).
-Both planted faults are caught: the rail clamp's trigger with its resistor and capacitor swapped fails `idle_current`, and a missing via array between the switch and the pad plate fails LVS.
+Four faults are planted: the rail clamp's trigger with its resistor and capacitor swapped fails `idle_current`, a missing via array between the switch and the pad plate fails LVS, a release state of one clock in the sequencer fails the sequencer bench, and three shorted diodes of the switch's gate clamp.
+The first three were caught in the CI run above. The fourth, three shorted diodes of the switch's gate clamp in the schematic and the layout alike, came after it: in a `signoff sim` run of the model bench at ff_hot on the patched copy it reads 11.4 % of phase droop against the own row's 10 %, so it should fail that goal; CI has not run it yet.
 ARKOS has no feedback amplifier and no self-biased block: vbias comes from a switched resistor divider.
 
 ### Run cost
 
 Each run is one ngspice thread, so its time from deck to closed log in its run folder is its core time.
-The CI run above was alone on the machine; its simulations took 8,742 core-seconds, against the budget of 11,000, and the whole of `.ci/run` 20.5 min on 8 cores.
-On 2 cores the simulations alone would take about 73 min, within CI's 120 minutes; we have not run it on such a machine.
+The CI run above was alone on the machine; its simulations took about 9,870 core-seconds, against the budget of 11,000, and the whole of `.ci/run` 28.1 min on 8 cores, of which the OpenROAD flow takes about 4.5 min in `make test`.
+On 2 cores the simulations alone would take about 82 min, within CI's 120 minutes; we have not run it on such a machine.
 
 | Bench | Runs | Seconds a run | Core-seconds |
 |---|---|---|---|
-| pulse | 5 | 485 to 508 | 2,470 |
-| function | 5 | 294 to 336 | 1,536 |
-| wake (5 corners, 10 mismatch samples) | 15 | 67 to 88 | 1,145 |
-| abort_timeout | 2 | 372 to 383 | 755 |
-| abort_pd | 2 | 351 to 364 | 715 |
-| abort_reset | 2 | 336 to 343 | 679 |
-| power_down | 2 | 202 to 223 | 425 |
-| powerup | 2 | 198 to 206 | 404 |
-| droop | 2 | 91 to 102 | 194 |
-| powerup_channel (10 mismatch samples) | 10 | 12 to 17 | 143 |
-| ron | 5 | 25 to 28 | 132 |
-| leg_select (10 mismatch samples) | 10 | 6 to 8 | 71 |
-| rx_bandwidth | 5 | 6 to 10 | 38 |
-| isolation | 5 | 4 to 8 | 28 |
-| idle | 1 | 7 | 7 |
-| all simulations of arkos.toml | 73 | | 8,742 |
+| pulse | 5 | 495 to 504 | 2,494 |
+| function | 5 | 318 to 328 | 1,625 |
+| wake (5 corners, 10 mismatch samples) | 15 | 61 to 84 | 1,134 |
+| abort_timeout | 2 | 398 to 418 | 815 |
+| abort_pd | 2 | 396 to 404 | 800 |
+| abort_reset | 2 | 387 to 411 | 798 |
+| power_down | 2 | 358 to 382 | 740 |
+| powerup | 2 | 212 to 221 | 433 |
+| model (its decks, from first to last file) | 5 | 56 to 82 | about 348 |
+| droop | 2 | 95 to 98 | 192 |
+| powerup_channel (10 mismatch samples) | 10 | 14 to 19 | 171 |
+| ron | 5 | 25 to 32 | 139 |
+| leg_select (10 mismatch samples) | 10 | 8 to 12 | 105 |
+| rx_bandwidth | 5 | 6 to 10 | 39 |
+| isolation | 5 | 4 to 8 | 30 |
+| idle | 1 | 9 | 9 |
+| all simulations of arkos.toml | 78 | | about 9,870 |
 
 The drawn channel's own configuration adds DRC, LVS, extraction and five runs of `channel_bandwidth`, under a minute in all; the logic and reset benches run in Icarus in a few seconds.
-The CI run before, on commit 89c5486, took 40.3 min and 17,287 core-seconds: on the extracted channel the cable ladder's modes near its cutoff set a step of 0.26 to 0.31 ns in every whole-macro deck.
+The CI run of commit 159fba0, before the model, the flow and the routed sequencer, took 20.5 min and 8,742 core-seconds. The one before it, on commit 89c5486, took 40.3 min and 17,287 core-seconds: on the extracted channel the cable ladder's modes near its cutoff set a step of 0.26 to 0.31 ns in every whole-macro deck.
 The decks now take a clock whose edges set no breakpoints, `wake` has a lossless line in place of the ladder since no pulse travels there, `function` and the abort decks use gear integration, `pulse` holds its step for 40 ns in place of 80 at each fast event, and the time-out lands 9 us sooner; the design notes compare every figure with the run before.
 
 ### Crossed corners outside CI
