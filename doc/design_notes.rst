@@ -361,7 +361,7 @@ Model
 
 Planted clamp fault was weaker than estimated
    We planted a gate-clamp fault for the model's phase-droop row and estimated it first: with two of the eight drops shorted, 4.98 V over six drops is 0.83 V each at ff_hot, which we took to clamp the gate near 3.7 V, a droop of about 25 %. The model bench read 3.12 % on the patched copy, still within the specification, because each thick-oxide diode of 0.42 by 1 um carries only tens of nA at 0.83 V (about 26 nA from the droop).
-   The planted fault shorts three diodes, five drops at about 1.0 V each, and reads 11.4 % at ff_hot against the row's 10 % (``signoff sim``, 2026-12-21).
+   The fault patch now shorts three diodes, five drops at about 1.0 V each, and reads 11.4 % at ff_hot against the row's 10 % (``signoff sim``, 2026-12-21). As a ``[[fault]]`` aimed at the goal it stopped the CI run of commit 22997c6 with "fails = 'goals' is not a check that can catch a fault", so the entry is out and the fault waits on the pending list for a binding row to aim at.
 
 On-resistance depends on the level the switch was boosted at
    The first check deck held the pad at 0.75 V from the start, so the switch was boosted there, and it read 1.5 to 2.8 % above the cubic fitted on a deck boosted at 0 V. The boosted gate follows its source only partly, so the gate-source voltage at a level depends on the level at the boost as well: the same seven levels read 0.4 to 0.8 ohm higher when swept down from 4.5 V than up from 0 V at tt.

@@ -145,7 +145,7 @@ The status of each run is in the README's results table and in ``signoff/pending
      - The model is refitted at each corner on whatever netlist it is given, so a smaller boost capacitor moves the transistors and the model together, and a planted circuit fault aimed at the agreement row would not be caught.
      - medium
      - The model fault is aimed at a figure that the model prints and that carries the design (on-resistance or droop at the end of the longest burst), held to the specification's limit by an own goal, with its expected figure worked out before the fault is built.
-     - own rows ``model_worst_on_resistance`` and ``model_phase_droop`` on the ``model`` bench, at 60 ohm and 10 %, and the planted fault ``tests/faults/gate_clamp_shorted_diodes.patch`` (three clamp diodes shorted, 11.4 % phase droop at ff_hot)
+     - own rows ``model_worst_on_resistance`` and ``model_phase_droop`` on the ``model`` bench, at 60 ohm and 10 %, and the fault ``tests/faults/gate_clamp_shorted_diodes.patch`` (three clamp diodes shorted, 11.4 % phase droop at ff_hot in ``signoff sim``), which is not yet a ``[[fault]]`` entry because signoff takes no goal as its check (pending list)
    * - R27
      - Clock-tree synthesis puts a root buffer on the free-running clock, and a clkbuf_4 with its wire takes about 2.7 uA at 50 MHz and ff_hot, which with today's 3.16 uA breaks 5 uA.
      - medium

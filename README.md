@@ -59,8 +59,8 @@ Worst is the worst figure over the corners or samples that the row names; a stre
 | model_phase_droop (own) | at most 10 % | 1.13 % | ff_hot | model | met |
 
 The drawn channel has no DRC error in the kit's KLayout deck or Magic's full rules, and LVS matches it to `spice/channel.spice` (signoff/channel.toml).
-Four faults are planted: the rail clamp's trigger with its resistor and capacitor swapped fails `idle_current`, a missing via array between the switch and the pad plate fails LVS, a release state of one clock in the sequencer fails the sequencer bench, and three shorted diodes of the switch's gate clamp.
-The first three were caught in the CI run above. The fourth, three shorted diodes of the switch's gate clamp in the schematic and the layout alike, came after it: in a `signoff sim` run of the model bench at ff_hot on the patched copy it reads 11.4 % of phase droop against the own row's 10 %, so it should fail that goal; CI has not run it yet.
+Four faults are written: the rail clamp's trigger with its resistor and capacitor swapped fails `idle_current`, a missing via array between the switch and the pad plate fails LVS, a release state of one clock in the sequencer fails the sequencer bench, and three shorted diodes of the switch's gate clamp.
+The first three were caught in the CI run above. The fourth, three shorted diodes of the switch's gate clamp in the schematic and the layout alike, came after it: in a `signoff sim` run of the model bench at ff_hot on the patched copy it reads 11.4 % of phase droop against the own row's 10 %, but signoff takes no goal as the check that catches a fault, so it is not a `[[fault]]` yet and stands on the pending list.
 ARKOS has no feedback amplifier and no self-biased block: vbias comes from a switched resistor divider.
 
 ### Run cost
